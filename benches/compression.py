@@ -1,0 +1,56 @@
+"""compression bench post script: p1db_mv, the input 1 dB compression point in
+peak differential volts at the pins (millivolts), by interpolation of the
+1 kHz-IF conversion gain over the amplitude sweep, and the extremes of the
+core's nodes in the run nearest to it (design review R8)."""
+
+import glob
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rakz import benchio, measure as m  # noqa: E402
+
+T0, T1 = 0.5e-3, 2.5e-3
+F_LO, A_LO = 50e3, 0.2
+INNER = ["sp", "sn", "idp", "idn", "x", "y", "tail"]   # written after the CHANNEL vectors
+N_RUNS = 8
+
+
+def run():
+    files = sorted(glob.glob(str(benchio.run_dir() / "comp*.dat")),
+                   key=lambda p: int(Path(p).stem[4:]))
+    if len(files) != N_RUNS:
+        raise m.MeasureError(f"{len(files)} amplitude runs found, {N_RUNS} expected")
+    amps, gains, recs = [], [], []
+    for p in files:
+        rec = m.load_wrdata(p, benchio.CHANNEL + INNER)
+        t = rec["t"]
+        benchio.check_bias(rec, T0, T1, 1 / F_LO)
+        m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
+        m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
+        vin = abs(m.dft(t, rec["inp"] - rec["inn"], 101e3, T0, T1))
+        vif = abs(m.dft(t, rec["outp"] - rec["outn"], 1e3, T0, T1))
+        if vin < 1e-4:
+            raise m.MeasureError(f"{Path(p).name}: input {vin:.3g} V, the generator is missing")
+        amps.append(vin)
+        gains.append(20 * math.log10(vif / vin))
+        recs.append(rec)
+        print(f"# {Path(p).name}: vin {vin * 1e3:.2f} mV peak, gain {gains[-1]:.3f} dB")
+    p1 = m.p1db(amps, gains)
+    near = min(range(len(amps)), key=lambda i: abs(amps[i] - p1))
+    rec = recs[near]
+    w = (rec["t"] >= T0) & (rec["t"] <= T1)
+    benchio.emit("near_vin_mv", amps[near] * 1e3)
+    for k in ("op", "on", "outp", "outn", "sp", "sn", "idp", "idn", "x", "y", "tail"):
+        benchio.emit(f"{k}_min_v", rec[k][w].min())
+        benchio.emit(f"{k}_max_v", rec[k][w].max())
+    vdd = benchio.supply()
+    benchio.emit("bleed_vsd_min_v", m.worst_min([vdd - rec[k][w].max() for k in ("op", "on")]))
+    benchio.emit("gain_small_db", gains[0])
+    benchio.emit("p1db_mv", p1 * 1e3)
+
+
+if __name__ == "__main__":
+    benchio.main(run)

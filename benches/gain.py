@@ -1,0 +1,46 @@
+"""gain bench post script: conversion gain (dB) from the differential input
+pins at 101 kHz to the buffered differential output at 1 kHz, and the supply
+current averaged over the record. Prints gain_db and idd_ua, with diagnostics:
+input amplitude, IF amplitude, 199/201 kHz residue, output extremes."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rakz import benchio, measure as m  # noqa: E402
+
+T0, T1 = 0.5e-3, 2.5e-3      # record: 2 IF periods after 0.5 ms settling
+F_IF, F_RF, F_LO = 1e3, 101e3, 50e3
+A_LO = 0.2
+
+
+def run():
+    rec = m.load_wrdata(benchio.run_dir() / "gain.dat", benchio.CHANNEL)
+    t = rec["t"]
+    bias = benchio.check_bias(rec, T0, T1, 1 / F_LO)
+    m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
+    m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
+    vin = m.dft(t, rec["inp"] - rec["inn"], F_RF, T0, T1)
+    vout = rec["outp"] - rec["outn"]
+    vif = m.dft(t, vout, F_IF, T0, T1)
+    if abs(vin) < 1e-4:
+        raise m.MeasureError(f"input carrier {abs(vin):.3g} V: the excitation is missing")
+    gain = abs(vif) / abs(vin)
+    res = max(abs(m.dft(t, vout, f, T0, T1)) for f in (199e3, 201e3)) / abs(vif)
+    benchio.emit("vin_mv", abs(vin) * 1e3)
+    benchio.emit("vif_mv", abs(vif) * 1e3)
+    benchio.emit("residue_pct", 100 * res)
+    w = (t >= T0) & (t <= T1)
+    for k in ("op", "on", "outp", "outn"):
+        benchio.emit(f"{k}_min_v", rec[k][w].min())
+        benchio.emit(f"{k}_max_v", rec[k][w].max())
+    for k in ("nb", "vgm", "vlob", "vlot", "vcmref", "pg"):
+        benchio.emit(f"{k}_v", bias[k])
+    benchio.emit("gain_db", 20 * math.log10(gain))
+    benchio.emit("idd_ua", bias["idd_ua"])
+
+
+if __name__ == "__main__":
+    benchio.main(run)

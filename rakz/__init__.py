@@ -1,0 +1,1 @@
+"""rakzdemod measurement code: the bench post scripts import rakz.measure."""

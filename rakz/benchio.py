@@ -1,0 +1,118 @@
+"""Shared parts of the bench post scripts: where a run's files are, the
+bias-alive check every bench makes before it measures, and printing figures.
+
+A post script runs from the project's root after its deck, with SIGNOFF_DIR
+naming the run folder; it prints figures as "name = number" and exits
+non-zero (through `main`) when anything cannot be measured.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from rakz.measure import MeasureError, alive, mean_over
+
+# Bias levels of a live channel, volts, at every corner (tt, ss, ff). A level
+# outside its window means the bias did not start or a block is not working,
+# and the bench stops before it measures. Windows are wide on purpose: they
+# catch a dead or railed level, not a drift.
+BIAS_WINDOWS = {
+    "nb": (0.45, 0.85),      # NMOS sink gate line
+    "vgm": (0.6, 1.1),       # input-pair gate level
+    "vlob": (0.6, 1.15),     # bottom switch layer DC
+    "vlot": (0.85, 1.45),    # top switch layer DC
+    "vcmref": (0.85, 1.5),   # output CM reference
+    "pg": (0.3, 1.7),        # bleed gate line (CMFB output)
+}
+# The vectors every channel deck writes with wrdata, in this order:
+#   v(inp) v(inn) v(outp) v(outn) v(loip) v(loin) v(loqp) v(loqn) idd
+#   v(xdut.nb) v(xdut.vgm) v(xdut.vlob) v(xdut.vlot) v(xdut.vcmref) v(xdut.pg)
+#   v(xdut.op) v(xdut.on)
+# (idd = -i(vdd), the channel's supply current).
+CHANNEL = ["inp", "inn", "outp", "outn", "loip", "loin", "loqp", "loqn", "idd",
+           "nb", "vgm", "vlob", "vlot", "vcmref", "pg", "op", "on"]
+IDD_MIN_UA = 60.0   # a live channel draws at least this (budget about 136 uA)
+
+
+def run_dir():
+    """The run folder of this bench run (SIGNOFF_DIR); raise if unset or absent."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set: run through signoff")
+    p = Path(d)
+    if not p.is_dir():
+        raise MeasureError(f"run folder {p} does not exist")
+    return p
+
+
+def supply():
+    """The run's supply voltage (SIGNOFF_VDD), volts; raise if unset or garbled."""
+    v = os.environ.get("SIGNOFF_VDD")
+    try:
+        v = float(v)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_VDD is {v!r}, not a voltage") from None
+    if not 0.5 < v < 5:
+        raise MeasureError(f"SIGNOFF_VDD = {v} V is not a supply of this channel")
+    return v
+
+
+def check_bias(rec, t0, t1, period, idd_key="idd"):
+    """Mean of each bias level over [t0, t1] (whole periods), each inside its
+    window, and the supply current above IDD_MIN_UA. Returns {name: volts}
+    and 'idd_ua'. Raises MeasureError naming the first dead level."""
+    out = {}
+    for name, (lo, hi) in BIAS_WINDOWS.items():
+        v = mean_over(rec["t"], rec[name], t0, t1, period)
+        out[name] = alive(name, v, lo, hi)
+    idd = mean_over(rec["t"], rec[idd_key], t0, t1, period) * 1e6
+    out["idd_ua"] = alive("idd_ua", idd, IDD_MIN_UA, 1e4)
+    return out
+
+
+def emit(name, value, digits=6):
+    """Print one figure as 'name = number'; raise on NaN or inf."""
+    v = float(value)
+    if not math.isfinite(v):
+        raise MeasureError(f"{name}: {v} cannot be printed as a figure")
+    print(f"{name} = {v:.{digits}g}")
+    return v
+
+
+def main(fn):
+    """Run a post script's body; a MeasureError ends it with exit status 1."""
+    try:
+        fn()
+    except MeasureError as e:
+        print(f"error: {e}", file=sys.stderr)
+        print(f"error: {e}")
+        sys.exit(1)
+
+
+def read_print(path, names):
+    """Read scalars that a deck wrote with `print a b c > file` (one
+    'name = value' line each); return {name: float}. Raise MeasureError on a
+    missing file, a missing or repeated name, or a value that is not finite."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read: {e}") from None
+    found = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        k, _, v = line.partition("=")
+        k = k.strip()
+        if k in found:
+            raise MeasureError(f"{path}: {k} printed twice")
+        try:
+            found[k] = float(v.split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: {k} = {v.strip()!r} is not a number") from None
+        if not math.isfinite(found[k]):
+            raise MeasureError(f"{path}: {k} is {found[k]}")
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return {n: found[n] for n in names}
