@@ -5,6 +5,7 @@ core's nodes in the run nearest to it (design review R8)."""
 
 import glob
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -19,10 +20,13 @@ N_RUNS = 8
 
 
 def run():
-    files = sorted(glob.glob(str(benchio.run_dir() / "comp*.dat")),
-                   key=lambda p: int(Path(p).stem[4:]))
-    if len(files) != N_RUNS:
-        raise m.MeasureError(f"{len(files)} amplitude runs found, {N_RUNS} expected")
+    found = sorted(Path(p).name for p in glob.glob(str(benchio.run_dir() / "comp*.dat")))
+    stray = [n for n in found if not re.fullmatch(r"comp\d+\.dat", n)]
+    if stray:
+        raise m.MeasureError(f"unexpected files in the run folder: {', '.join(stray)}")
+    files = [str(benchio.run_dir() / f"comp{i}.dat") for i in range(N_RUNS)]
+    if len(found) != N_RUNS or any(not Path(p).is_file() for p in files):
+        raise m.MeasureError(f"{len(found)} amplitude runs found, comp0..comp{N_RUNS - 1}.dat expected")
     amps, gains, recs = [], [], []
     for p in files:
         rec = m.load_wrdata(p, benchio.CHANNEL + INNER)

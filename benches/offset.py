@@ -1,6 +1,7 @@
 """offset bench post script: vos_mv, the output DC with the excitation off over
-whole LO periods, divided by the same run's 1 kHz-IF conversion gain (signed:
-the input voltage that would null the output)."""
+whole LO periods, divided by the same run's 1 kHz-IF conversion gain: the
+input-referred offset, signed as the output (the input that nulls it is its
+negative)."""
 
 import math
 import sys

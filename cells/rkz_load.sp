@@ -5,8 +5,8 @@
 * needs no VSS.
 .subckt rkz_load VDD OP ON PG VCMS
 * loads: 78 kohm res_high_po, w = 1.41 for matching; same material as R_DEG
-XRLP VDD OP  VDD sky130_fd_pr__res_high_po w=1.41 l=400
-XRLN VDD ON  VDD sky130_fd_pr__res_high_po w=1.41 l=400
+XRLP VDD OP  VDD sky130_fd_pr__res_high_po w=1.41 l=372
+XRLN VDD ON  VDD sky130_fd_pr__res_high_po w=1.41 l=372
 * bleeds: pfet_01v8_lvt (design review R6: pfet_01v8's V_T leaves no room for the
 * CMFB OTA at ss, 1.62 V, -10 C); W/L = 25 puts V_SG near 0.66 V (tt) / 0.79 V (ss)
 * and V_SDsat near 0.15 V; 1,600 um^2 each (R7: lvt pair mismatch reaches the input
