@@ -12,11 +12,14 @@ Prints (name = number):
   t_start_100us_us   the same for the 100 us ramp
   t_ready_ms         until every pin's DC (its mean over one LO period, 20 us = two
                      carrier periods) is within 1 % of its final mean and stays there
+  vgm_pm_deg, vlob_pm_deg, vlot_pm_deg   phase margin of each bias-level buffer
+                     (startup_loop_*.txt, from .ac at full supply: feedback
+                     amplifiers, design review R4)
   and diagnostics: each output's own time, each final level, bias_alive = 1.
 Fails (exit 1, with a message) on a missing, garbled or NaN file, a dead bias level
 (outside the project's bias windows), or a record too short to give a final value
 (the last value moved more than 0.1 % over the last 0.5 ms, or a pin's mean over
-the last 5 ms).
+the last 5 ms), or a level buffer's phase margin below PM_MIN_DEG.
 """
 
 import sys
@@ -35,6 +38,8 @@ T_BIAS_CHECK = 0.5e-3  # ... over the last 0.5 ms (bias outputs)
 T_PIN_CHECK = 5e-3     # ... over the last 5 ms (pin means)
 T_LO = 20e-6          # one LO period (50 kHz), two carrier periods (100 kHz)
 T_GRID = 50e-6        # spacing of the pin-mean windows
+LOOPS = ["vgm", "vlob", "vlot"]   # buffered bias levels
+PM_MIN_DEG = 55.0     # least phase margin of a level buffer (as the CMFB row's)
 
 
 def _value_at(t, y, tq):
@@ -99,7 +104,15 @@ def run():
     t1, finals = bias_start(r1, "1 us ramp")
     t100, _ = bias_start(r100, "100 us ramp")
     tp = pin_ready(r1)
+    pms = {k: benchio.read_print(d / f"startup_loop_{k}.txt", [f"{k}_pm_deg"])[f"{k}_pm_deg"]
+           for k in LOOPS}
     benchio.emit("bias_alive", 1)
+    for k in LOOPS:
+        benchio.emit(f"{k}_pm_deg", pms[k])
+    low = [k for k in LOOPS if pms[k] < PM_MIN_DEG]
+    if low:
+        raise MeasureError(f"level buffer {', '.join(low)}: phase margin "
+                           f"{min(pms[k] for k in low):.1f} deg, below {PM_MIN_DEG:g} deg")
     for name in BIAS:
         benchio.emit(f"{name}_v", finals[name])
     for name in BIAS:

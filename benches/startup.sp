@@ -11,7 +11,8 @@
 * Last, at full supply, the loop gain of each buffered bias level (VGM, VLOB, VLOT:
 * feedback amplifiers, design review R4) from its closed-loop transfer: a test
 * current into the buffer's reference node, T = H / (1 - H) with H = V(level) /
-* V(reference); printed as vgm_pm_deg, vlob_pm_deg, vlot_pm_deg (goals, min 55).
+* V(reference); written to startup_loop_*.txt, and the post script fails when a
+* buffer's phase margin is below 55 deg (each feedback amplifier's stability is shown).
 .include $ROOT/benches/board.sp
 .include $ROOT/cells/rkz_core.sp
 .include $ROOT/cells/rakzdemod.sp
@@ -58,6 +59,7 @@ let vgm_t0_db = db(tm[0])
 echo "vgm_pm_deg = $&vgm_pm_deg"
 echo "vgm_fu_mhz = $&vgm_fu_mhz"
 echo "vgm_loopgain_db = $&vgm_t0_db"
+print vgm_pm_deg vgm_fu_mhz > startup_loop_vgm.txt
 alter ijgm ac = 0
 alter ijlb ac = 1
 ac dec 50 1k 1g
@@ -72,6 +74,7 @@ let vlob_t0_db = db(tm[0])
 echo "vlob_pm_deg = $&vlob_pm_deg"
 echo "vlob_fu_mhz = $&vlob_fu_mhz"
 echo "vlob_loopgain_db = $&vlob_t0_db"
+print vlob_pm_deg vlob_fu_mhz > startup_loop_vlob.txt
 alter ijlb ac = 0
 alter ijlt ac = 1
 ac dec 50 1k 1g
@@ -86,6 +89,7 @@ let vlot_t0_db = db(tm[0])
 echo "vlot_pm_deg = $&vlot_pm_deg"
 echo "vlot_fu_mhz = $&vlot_fu_mhz"
 echo "vlot_loopgain_db = $&vlot_t0_db"
+print vlot_pm_deg vlot_fu_mhz > startup_loop_vlot.txt
 alter ijlt ac = 0
 .endc
 .end

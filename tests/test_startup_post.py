@@ -65,8 +65,19 @@ def rec_100us(**over):
     return t, rec
 
 
+PMS = {"vgm": 75.0, "vlob": 68.0, "vlot": 82.0}   # level buffers' margins (deg)
+
+
+def write_loops(d, pms=PMS):
+    """The deck's `print K_pm_deg K_fu_mhz > startup_loop_K.txt` files."""
+    for k, pm in pms.items():
+        (d / f"startup_loop_{k}.txt").write_text(
+            f"{k}_pm_deg = {pm:.10e}\n{k}_fu_mhz = 3.4000000000e+00\n")
+
+
 def write(d, one=None, hundred=None):
     d.mkdir(parents=True, exist_ok=True)
+    write_loops(d)
     if one is not False:
         t, rec = one or rec_1us()
         write_wrdata(d / "startup_1us.dat", t, BIAS + PINS, rec)
@@ -100,7 +111,24 @@ def test_known_settling_times(base, monkeypatch, capsys, fast_load):
     assert f["t_ready_lo_ms"] == pytest.approx(t_ready(LEVELS["vlot"], 1.2e-3) * 1e3, rel=2e-3)
     assert f["t_ready_ms"] == pytest.approx(t_ready(0.9, 3.2e-3) * 1e3, rel=2e-3)
     assert f["bias_alive"] == 1
+    for k, pm in PMS.items():
+        assert f[f"{k}_pm_deg"] == pytest.approx(pm)
     assert list(f)[-1] == "t_start_us"
+
+
+@pytest.mark.parametrize("low", ["vgm", "vlob", "vlot"])
+def test_level_buffer_margin_below_55_fails(base, tmp_path, monkeypatch, capsys, fast_load, low):
+    # one buffer at 54 deg, the others well above: whichever it is, the bench fails
+    link_run(tmp_path, base, skip={f"startup_loop_{k}.txt" for k in PMS})
+    write_loops(tmp_path, {k: (54.0 if k == low else 80.0) for k in PMS})
+    at_run(monkeypatch, tmp_path)
+    run_fails(startup, capsys, low, "phase margin")
+
+
+def test_missing_loop_file_fails(base, tmp_path, monkeypatch, capsys, fast_load):
+    link_run(tmp_path, base, skip={"startup_loop_vlob.txt"})
+    at_run(monkeypatch, tmp_path)
+    run_fails(startup, capsys, "startup_loop_vlob.txt")
 
 
 def test_other_order_and_a_late_overshoot(tmp_path, monkeypatch, capsys, fast_load):

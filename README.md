@@ -63,9 +63,10 @@ All figures are **schematic** (transistors, estimated wire loads), from
 | leak_stretch (stretch) | leak.rejection_db, dB | >= 30 | 58.88 | 58.99 | 58.84 |
 | noise (stretch) | noise.vn_uvrms, uVrms, estimate | <= 5 | 4.02 | 4.00 | 4.18 |
 
-Goals of the configuration (not locked rows): each bias-level buffer's phase
-margin, startup.vgm_pm_deg / vlob_pm_deg / vlot_pm_deg >= 55 deg: 75.0 / 75.0 /
-75.1 at tt, 82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff (startup bench).
+The bias levels are buffered by feedback amplifiers; the startup bench measures
+each buffer's phase margin on the whole channel and fails below 55 deg, so the
+startup row carries it: VGM / VLOB / VLOT 75.0 / 75.0 / 75.1 deg at tt,
+82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff.
 
 The stretch rows gate nothing. The self-mixing figure is input-referred by each
 mode's own 1 kHz-IF gain; `make leak` prints both modes' offsets and gains, the
@@ -85,7 +86,9 @@ tests, then `signoff run` on each configuration in `signoff/`:
 
     make test
 
-Also: `make leak` (both modes' offsets and the ratio), `make mc SEED=7` (offset
+`make bench` also runs `bias`, the bias block's own bench (levels against their
+replica targets, sag under the pin load, buffer step response), which no locked
+row uses, so `signoff run` leaves it out. Also: `make leak` (both modes' offsets and the ratio), `make mc SEED=7` (offset
 bench, 30 mismatch samples at that seed). `make layout`, `make pex`, `make model`
 and `make datasheet` exist and stop with "not built yet".
 

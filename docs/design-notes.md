@@ -18,8 +18,11 @@ note says otherwise; none is from a model or an extracted layout yet.
 - **Bias levels are buffered** (a five-transistor OTA and a PMOS pass device per
   level, Miller compensated), the alternative the design review, R4 names:
   each buffer's phase margin is measured on the whole channel by the startup
-  bench (68.4 to 82.6 deg over tt, ss, ff) and bounded by goals (min 55 deg) in
-  the configuration.
+  bench (68.4 to 82.6 deg over tt, ss, ff), whose post script fails below
+  55 deg, so the startup row carries the buffers' stability. (A first try bounded
+  them with [[goal]] entries: in a configuration of kind models a goal can only
+  name the rows' figures, and the sign-off run failed with "measured no figure
+  startup.vgm_pm_deg".)
 - **VCMREF = 1.17 V** from its own offset node, not "VLOT + a little": with the
   nfet_01v8 top layer and the measured levels, the output window at ss,
   -10 C, 1.62 V runs from about 0.86 V (X at an LO peak plus the top switch's
