@@ -46,13 +46,16 @@ Every locked row of `signoff/rakzdemod.limits.toml`, at the corners it names
 (tt: 1.8 V, 27 C; ss: 1.62 V, -10 C, high R and C; ff: 1.98 V, 70 C, low R and C).
 All figures are **schematic** (transistors, estimated wire loads), from
 `signoff sim signoff/rakzdemod.toml BENCH --corner C` run on 2026-12-21 (offset:
-`make mc SEED=7`, 30 mismatch samples at tt, the same day).
+`make mc SEED=7`, 30 mismatch samples at tt, the same day). `make test` on a clean
+clone (`signoff run signoff/rakzdemod.toml`, 2026-12-21) gave the same figures,
+its own 30 offset samples included, and ended in SIGNOFF OPEN: model_agree is the
+one row not measured.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | gain | gain.gain_db, dB | 18 to 22 | 20.17 | 20.73 | 19.13 |
 | leak | leak.rejection_db, dB | >= 20 | 58.88 | 58.99 | 58.84 |
-| offset | offset.vos_mv, mV, mean +/- 3 sigma of 30 samples | -5 to 5 | -1.45 to +1.30 | (tt only) | (tt only) |
+| offset | offset.vos_mv, mV, mean +/- 3 sigma of 30 samples | -5 to 5 | -1.45 to +1.30 (seed 7); -1.52 to +1.59 (signoff run) | (tt only) | (tt only) |
 | p1db | compression.p1db_mv, mV peak differential | >= 50 (ss only) | - | 51.8 | - |
 | idd | gain.idd_ua, uA | <= 180 (tt only) | 132.3 | (131.1, printed) | (134.6, printed) |
 | cmfb_pm | cmfb.pm_deg, deg, worst of three frozen LO states | >= 55 | 80.9 | 82.0 | 79.8 |
