@@ -3,7 +3,7 @@
 * at the crossing (0,0). The loop is broken at VCMS, the OTA's sense input, whose
 * only load is one gate: an L/C break (1 GH, 1 F) there changes the loop's loading
 * by well under 1 %. T = -V(vcms_ret)/V(vcms_in), negative-feedback convention.
-* The channel is wired here as in cells/rakzdemod.sp (keep the two alike), with VCMS
+* The channel is wired here as in cells/rakzdemod.sp (tests/test_netlists.py keeps the two alike), with VCMS
 * split into vcms_ret (the R_CM divider in rkz_load) and vcms_in (the OTA's gate).
 * Post: benches/cmfb.py (phase margin, crossover, OTA V_DS margins, switch currents).
 .include $ROOT/benches/board.sp
@@ -16,9 +16,23 @@ xcmfb VDD VSS VCMS_IN VCMREF PG NB OP ON              rkz_cmfb
 xifc  OP ON                                           rkz_ifcap
 xbufp VDD VSS OP OUTP NB                              rkz_buf
 xbufn VDD VSS ON OUTN NB                              rkz_buf
+* wire: input lines, pad to gm gates, 300 um each
+Cw_inp INP VSS 30f
+Cw_inn INN VSS 30f
+* wire: LO lines, pad to quad gates, 300 um each
+Cw_loip LOIP VSS 30f
+Cw_loin LOIN VSS 30f
+Cw_loqp LOQP VSS 30f
+Cw_loqn LOQN VSS 30f
+* wire: outputs of the core to the IF cap, CMFB and buffers, 200 um each
 Cw_op OP VSS 20f
 Cw_on ON VSS 20f
+* wire: PG from the CMFB to the bleed gates, 100 um
 Cw_pg PG VSS 10f
+* wire: buffered outputs to their pads, 300 um each
+Cw_outp OUTP VSS 30f
+Cw_outn OUTN VSS 30f
+* wire: NB to the sinks of every block, 500 um
 Cw_nb NB VSS 50f
 .ends rkz_cmfb_loop
 .param lidc=0 lqdc=0 lis=1 lqs=1

@@ -34,12 +34,10 @@ def run():
         benchio.check_bias(rec, T0, T1, 1 / F_LO)
         m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
         m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
-        vin = abs(m.dft(t, rec["inp"] - rec["inn"], 101e3, T0, T1))
-        vif = abs(m.dft(t, rec["outp"] - rec["outn"], 1e3, T0, T1))
-        if vin < 1e-4:
-            raise m.MeasureError(f"{Path(p).name}: input {vin:.3g} V, the generator is missing")
+        g, vin, _ = benchio.if_gain(rec, T0, T1, source="generator", must_mix=False,
+                                    run=Path(p).name)
         amps.append(vin)
-        gains.append(20 * math.log10(vif / vin))
+        gains.append(20 * math.log10(g))
         recs.append(rec)
         print(f"# {Path(p).name}: vin {vin * 1e3:.2f} mV peak, gain {gains[-1]:.3f} dB")
     p1 = m.p1db(amps, gains)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rakz import benchio, measure as m  # noqa: E402
 
 T0, T1 = 0.5e-3, 2.5e-3      # record: 2 IF periods after 0.5 ms settling
-F_IF, F_RF, F_LO = 1e3, 101e3, 50e3
+F_LO = 50e3
 A_LO = 0.2
 
 
@@ -22,15 +22,11 @@ def run():
     bias = benchio.check_bias(rec, T0, T1, 1 / F_LO)
     m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
     m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
-    vin = m.dft(t, rec["inp"] - rec["inn"], F_RF, T0, T1)
+    gain, vin, vif = benchio.if_gain(rec, T0, T1, must_mix=False)
     vout = rec["outp"] - rec["outn"]
-    vif = m.dft(t, vout, F_IF, T0, T1)
-    if abs(vin) < 1e-4:
-        raise m.MeasureError(f"input carrier {abs(vin):.3g} V: the excitation is missing")
-    gain = abs(vif) / abs(vin)
-    res = max(abs(m.dft(t, vout, f, T0, T1)) for f in (199e3, 201e3)) / abs(vif)
-    benchio.emit("vin_mv", abs(vin) * 1e3)
-    benchio.emit("vif_mv", abs(vif) * 1e3)
+    res = max(abs(m.dft(t, vout, f, T0, T1)) for f in (199e3, 201e3)) / vif
+    benchio.emit("vin_mv", vin * 1e3)
+    benchio.emit("vif_mv", vif * 1e3)
     benchio.emit("residue_pct", 100 * res)
     w = (t >= T0) & (t <= T1)
     for k in ("op", "on", "outp", "outn"):

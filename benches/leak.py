@@ -46,17 +46,6 @@ def load(run):
     return rec
 
 
-def gain(rec):
-    t = rec["t"]
-    vin = abs(m.dft(t, rec["inp"] - rec["inn"], 101e3, T0, T1))
-    if vin < 1e-4:
-        raise m.MeasureError(f"gain run: input carrier {vin:.3g} V, the excitation is missing")
-    g = abs(m.dft(t, rec["outp"] - rec["outn"], 1e3, T0, T1)) / vin
-    if not g > 1:
-        raise m.MeasureError(f"gain run: conversion gain {g:.3g}: the channel does not mix")
-    return g
-
-
 def injection(rec, lo_pin, lines, g, floor_rec):
     """Prove one leak run's injection at INP and at the output; return |V_inj|."""
     t, f = rec["t"], rec["f_lo"]
@@ -76,7 +65,7 @@ def injection(rec, lo_pin, lines, g, floor_rec):
 
 def run():
     r = {k: load(k) for k in ("s_gain", "s_floor", "s_loi", "s_loq", "g_gain", "g_floor", "g_loi")}
-    g_s, g_g = gain(r["s_gain"]), gain(r["g_gain"])
+    g_s, g_g = (benchio.if_gain(r[k], T0, T1)[0] for k in ("s_gain", "g_gain"))
     held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], T0, T1, 1e-5)
     benchio.emit("held_diff_v", held)
     if held < 0.35:
@@ -107,10 +96,10 @@ def run():
     benchio.emit("inj_gilbert_uv", v_inj * 1e6)
     benchio.emit("inj_gilbert_expected_uv", v_exp * 1e6)
     benchio.emit("line200_gilbert_uv", lines[0] * 1e6)
-    worst = max(shm, key=abs) if not any(math.isnan(x) for x in shm) else float("nan")
-    benchio.emit("offset_channel_uv", m.worst_abs(shm) * 1e6 * (1 if worst >= 0 else -1))
+    worst = m.worst_abs(shm)            # raises on a NaN in either run
+    benchio.emit("offset_channel_uv", math.copysign(worst, max(shm, key=abs)) * 1e6)
     benchio.emit("offset_gilbert_uv", v_gil * 1e6)
-    benchio.emit("rejection_db", m.rejection_db(v_gil, m.worst_abs(shm), floor))
+    benchio.emit("rejection_db", m.rejection_db(v_gil, worst, floor))
 
 
 if __name__ == "__main__":

@@ -27,12 +27,7 @@ def run():
     if quiet > 1e-5:
         raise m.MeasureError(f"excitation not off in the DC window: {quiet:.3g} V at the pins")
     dc = m.mean_over(t, vout, DC0, DC1, 1 / F_LO)
-    vin = abs(m.dft(t, rec["inp"] - rec["inn"], 101e3, G0, G1))
-    if vin < 1e-4:
-        raise m.MeasureError(f"input carrier {vin:.3g} V in the gain window: the excitation is missing")
-    g = abs(m.dft(t, vout, 1e3, G0, G1)) / vin
-    if not g > 1:
-        raise m.MeasureError(f"conversion gain {g:.3g}: the channel does not mix")
+    g = benchio.if_gain(rec, G0, G1)[0]
     benchio.emit("vout_dc_mv", dc * 1e3)
     benchio.emit("sample_gain_db", 20 * math.log10(g))
     benchio.emit("vos_mv", dc / g * 1e3)

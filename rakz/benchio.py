@@ -11,7 +11,7 @@ import os
 import sys
 from pathlib import Path
 
-from rakz.measure import MeasureError, alive, mean_over
+from rakz.measure import MeasureError, alive, dft, mean_over
 
 # Bias levels of a live channel, volts, at every corner (tt, ss, ff). A level
 # outside its window means the bias did not start or a block is not working,
@@ -69,6 +69,25 @@ def check_bias(rec, t0, t1, period, idd_key="idd"):
     idd = mean_over(rec["t"], rec[idd_key], t0, t1, period) * 1e6
     out["idd_ua"] = alive("idd_ua", idd, IDD_MIN_UA, 1e4)
     return out
+
+
+def if_gain(rec, t0, t1, source="excitation", must_mix=True, run=""):
+    """1 kHz-IF conversion gain of a run whose pins carry a 101 kHz carrier over
+    [t0, t1] (whole periods of both): |IF at the outputs| / |carrier at the pins|,
+    V/V. Returns (gain, vin, vif), amplitudes in volts peak. Raises MeasureError
+    when the carrier is under 0.1 mV (the source is missing) and, with must_mix,
+    when the gain is not above 1 (the channel does not mix); `run` names the
+    record in the message."""
+    where = f"{run}: " if run else ""
+    t = rec["t"]
+    vin = abs(dft(t, rec["inp"] - rec["inn"], 101e3, t0, t1))
+    if vin < 1e-4:
+        raise MeasureError(f"{where}input carrier {vin:.3g} V: the {source} is missing")
+    vif = abs(dft(t, rec["outp"] - rec["outn"], 1e3, t0, t1))
+    g = vif / vin
+    if must_mix and not g > 1:
+        raise MeasureError(f"{where}conversion gain {g:.3g}: the channel does not mix")
+    return g, vin, vif
 
 
 def emit(name, value, digits=6):

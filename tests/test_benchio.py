@@ -340,3 +340,31 @@ def test_script_exits_1_on_an_empty_run(tmp_path, script):
     assert r.returncode == 1, r.stderr
     assert r.stderr.startswith("error: ") and "Traceback" not in r.stderr
     assert all(ln.startswith(("error: ", "#")) for ln in r.stdout.splitlines())   # no figures
+
+
+# ---------------------------------------------------------------- if_gain
+
+def _if_rec(vin, vif, t1=2e-3):
+    t = np.arange(0.0, t1 + 1e-12, 25e-9)
+    carrier = vin * np.sin(2 * np.pi * 101e3 * t)
+    out = vif * np.cos(2 * np.pi * 1e3 * t)
+    return {"t": t, "inp": carrier / 2, "inn": -carrier / 2, "outp": out / 2, "outn": -out / 2}
+
+
+def test_if_gain_known_answer():
+    g, vin, vif = benchio.if_gain(_if_rec(2e-3, 20e-3), 0.0, 2e-3)
+    assert g == pytest.approx(10.0, rel=1e-3)
+    assert vin == pytest.approx(2e-3, rel=1e-3)
+    assert vif == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_if_gain_missing_carrier_names_source_and_run():
+    with pytest.raises(MeasureError, match="comp3.dat: input carrier .* the generator is missing"):
+        benchio.if_gain(_if_rec(5e-5, 20e-3), 0.0, 2e-3, source="generator", run="comp3.dat")
+
+
+def test_if_gain_no_mixing():
+    rec = _if_rec(2e-3, 1e-3)          # gain 0.5
+    with pytest.raises(MeasureError, match="does not mix"):
+        benchio.if_gain(rec, 0.0, 2e-3)
+    assert benchio.if_gain(rec, 0.0, 2e-3, must_mix=False)[0] == pytest.approx(0.5, rel=1e-3)

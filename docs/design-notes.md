@@ -92,6 +92,12 @@ note says otherwise; none is from a model or an extracted layout yet.
 10. **Bias bench error:** the NB contract check first put the copy diode's drain
     at VDD and read 6.0 uA instead of 5.1 uA. Fixed by copying NB onto its drain.
 
+11. **Compression post script crashed on a stray file:** it sorted `comp*.dat`
+    by the number in the name before counting them, so a file such as
+    `comp_old.dat` raised a plain ValueError (a traceback, not a measured
+    failure). Found by the post-script tests; fix: it reads exactly comp0..comp7
+    and names any other `comp*.dat` as an error.
+
 ## Known limits of this first cut
 
 - The Gilbert variant's gain stands 0.91 / 0.86 / 0.99 dB above the channel's at
