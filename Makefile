@@ -1,32 +1,78 @@
-# rakzdemod: benches through signoff sim, tests, and the sign-off run.
-# make bench CORNER=tt [TEMP=27] [BENCH=name]   one corner, all benches or one
+# rakzdemod: benches through signoff sim, the drawn core, tests, and the sign-off run.
+# make bench CORNER=tt [TEMP=27] [BENCH=name]   one corner, every bench side by side (or one)
 # make leak [CORNER=tt]                          both modes' offsets and their ratio
 # make mc SEED=7                                 offset bench, 30 mismatch samples
+# make leak-mc SEED=7                            leak bench, 10 mismatch samples at tt
+# make offset-shares SEED=7                      each block's share of the offset variance (schematic)
+# make share                                     the bleeds' share of the side current (schematic)
+# make crossings                                 each block's shortest bench at every crossing
+# make layout / make pex                         draw the core (GDS, PNG) / extract it
+# make gds                                       the core's GDS alone (what CI builds)
 # make test                                      pytest, then signoff run on each configuration
 
 CONFIG  := signoff/rakzdemod.toml
 CORNER  ?= tt
 TEMP    ?=
 SEED    ?= 7
+JOBS    ?= 6
 BENCHES := gain demod leak offset compression cmfb startup noise bias
 BENCH   ?= $(BENCHES)
 PYTHON  ?= python3
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 AT      := $(if $(TEMP),--at temp=$(TEMP))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OUT     := build/bench/$(CORNER)$(if $(TEMP),_$(TEMP))
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: bench leak mc test pytest signoff layout pex model datasheet
+.PHONY: bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex model datasheet
 
+# each bench in its own run folder, side by side (JOBS at once)
 bench:
-	@set -e; for b in $(BENCH); do signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT); done
+	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix bench-,$(BENCH))
+
+bench-%:
+	@signoff sim $(CONFIG) $* --corner $(CORNER) $(AT) --out $(OUT)/$*
 
 leak:
-	signoff sim $(CONFIG) leak --corner $(CORNER) $(AT)
-	@$(PYTHON) -m rakz.leaksummary build/signoff/rakzdemod.sim.leak/spec/leak/$(CORNER)/post.log
+	signoff sim $(CONFIG) leak --corner $(CORNER) $(AT) --out $(OUT)/leak
+	@$(PYTHON) -m rakz.leaksummary $(OUT)/leak/spec/leak/$(CORNER)/post.log
+
+share:
+	@for c in tt ss ff; do signoff sim $(CONFIG) share --corner $$c --schematic --out build/share/$$c | head -n 1; done
 
 mc:
-	signoff sim $(CONFIG) offset --corner tt --samples 30 --seed $(SEED)
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --seed $(SEED) --out build/mc/offset
 
-test: pytest signoff
+offset-shares:
+	$(PYTHON) tools/offset_shares.py --work build/shares --seed $(SEED) -j 3
+
+leak-mc:
+	signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) --out build/mc/leak
+	@$(PYTHON) -m rakz.leakmc build/mc/leak
+
+crossings:
+	$(PYTHON) crossings/run.py --jobs $(JOBS)
+
+layout: gds docs/rkz_core.png
+
+# the three blocks, then the core that stacks and wires them, always from the
+# scripts; build/layout starts empty (a block script reads a cell it finds there)
+gds:
+	@rm -rf build/layout && mkdir -p build/layout
+	@set -e; for b in gm quad load core; do \
+	  $(MAGIC) layout/rkz_$$b.tcl > build/layout/$$b.log 2>&1 || { tail -n 20 build/layout/$$b.log; exit 1; }; \
+	  test -s build/layout/rkz_$$b.gds || { echo "make layout: no rkz_$$b.gds (build/layout/$$b.log)"; exit 1; }; \
+	done
+	@grep "^rkz_core:" build/layout/core.log
+
+docs/rkz_core.png: gds layout/plot.py
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/rkz_core.gds $@
+
+pex: gds
+	signoff extract signoff/core.toml rkz_core
+	@$(PYTHON) layout/wirecap.py build/extracted/rkz_core.spice
+
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -q
@@ -34,5 +80,5 @@ pytest:
 signoff:
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
-layout pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet"; exit 1

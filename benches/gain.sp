@@ -5,6 +5,14 @@
 .include $ROOT/benches/board.sp
 .include $ROOT/cells/rkz_core.sp
 .include $ROOT/cells/rakzdemod.sp
+* the blocks around the core: signoff supplies them where its configuration lists
+* them (signoff/rakzdemod.toml) and drops these copies; the core's own configuration
+* (signoff/core.toml) lists the drawn core alone, and these hold the rest
+.include $ROOT/cells/rkz_bias.sp
+.include $ROOT/cells/rkz_pinbias.sp
+.include $ROOT/cells/rkz_cmfb.sp
+.include $ROOT/cells/rkz_ifcap.sp
+.include $ROOT/cells/rkz_buf.sp
 Vdd vdd 0 {vdd}
 xdut vdd 0 inp inn loip loin loqp loqn outp outn rakzdemod
 xb inp inn loip loin loqp loqn outp outn rkz_board exc_a=50u exc_f=101k

@@ -1,9 +1,12 @@
 """leak bench post script: self-mixing rejection against the Gilbert variant.
 
 Each DC offset is the output DC of a leak run less that of the same mode's
-no-leak run, input-referred by that mode's own 1 kHz-IF gain. The rejection
-uses max(|channel offset|, floor) only after every run has proved its
-injection: the LO line at INP - INN within a factor of 2 of the value that
+no-leak run, input-referred by that mode's own 1 kHz-IF gain, so a sample's
+static offset (under mismatch) drops out. The bench's floor is its
+repeatability: the output DC of the no-leak run less that of the same run at
+another time step, input-referred, worst of the two modes; no static offset
+enters it (design review R11). The rejection uses max(|channel offset|, floor)
+only after every run has proved its injection: the LO line at INP - INN within a factor of 2 of the value that
 0.5 pF, the LO pin amplitude and the line impedance give, and its mixing
 products at the output (design review R10). The held LOQ pair of the
 Gilbert variant must be driven apart by at least 0.35 V and its gain must lie
@@ -22,6 +25,7 @@ A_LO = 0.2
 C_LEAK, C_COUPLE = 0.5e-12, 1e-9      # leak and input coupling capacitors (board)
 R_EL, C_EL = 620e3, 4.7e-9            # sense electrode (board)
 FLOOR_MAX = 1e-6                      # the bench must resolve 1 uV at the input
+RUNS = ("s_gain", "s_floor", "s_floor2", "s_loi", "s_loq", "g_gain", "g_floor", "g_floor2", "g_loi")
 
 
 def expected_injection(v_lo, f):
@@ -64,7 +68,7 @@ def injection(rec, lo_pin, lines, g, floor_rec):
 
 
 def run():
-    r = {k: load(k) for k in ("s_gain", "s_floor", "s_loi", "s_loq", "g_gain", "g_floor", "g_loi")}
+    r = {k: load(k) for k in RUNS}
     g_s, g_g = (benchio.if_gain(r[k], T0, T1)[0] for k in ("s_gain", "g_gain"))
     held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], T0, T1, 1e-5)
     benchio.emit("held_diff_v", held)
@@ -75,7 +79,10 @@ def run():
     if abs(20 * math.log10(g_g / g_s)) > 1.0:
         raise m.MeasureError("Gilbert variant's gain is more than 1 dB from the channel's (R1)")
 
-    floor = m.worst_max([abs(r["s_floor"]["dc"]) / g_s, abs(r["g_floor"]["dc"]) / g_g])
+    benchio.emit("static_channel_uv", r["s_floor"]["dc"] / g_s * 1e6)
+    benchio.emit("static_gilbert_uv", r["g_floor"]["dc"] / g_g * 1e6)
+    floor = m.worst_max([abs(r["s_floor"]["dc"] - r["s_floor2"]["dc"]) / g_s,
+                         abs(r["g_floor"]["dc"] - r["g_floor2"]["dc"]) / g_g])
     benchio.emit("floor_uv", floor * 1e6)
     if floor > FLOOR_MAX:
         raise m.MeasureError(f"numerical floor {floor * 1e6:.3g} uV is above {FLOOR_MAX * 1e6:g} uV")

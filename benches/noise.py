@@ -14,6 +14,12 @@ states", design review R1) and this script composes the estimate from those runs
   harmonics of 100 kHz folds to baseband. All other sources (switches, loads, bleeds,
   CMFB, buffers, bias lines, the board's output loads and LO drive) are baseband sources
   that the quad does not commutate.
+- The core's devices are classed from the netlist the run simulated (cells.spice in the
+  run folder, the schematic or the extraction: rakz/netclass.py): the gm stage is every
+  device with a terminal on SP or SN, the top switches every nfet with its gate on LOQP
+  or LOQN that is not a dummy. Each per-device density under the core is summed (in
+  power) onto the netlist device it belongs to, and one that belongs to none fails the
+  run. The other RF-side sources are named by instance path (RF_OTHER).
 - G(f) = (2/pi) |A_frozen(f)| is the conversion gain, with A_frozen(f) = v(outp,outn) /
   v(inp,inn) from .ac in the same state, taken at the IF frequency f (1 Hz..1 kHz): the
   commutated signal current meets the IF filter at the IF, not at the carrier. This
@@ -45,7 +51,10 @@ a_frozen_100k_db, and the three largest contributors as comment lines with their
 shares as top1_share_pct ... top3_share_pct. Fails (exit 1) on a missing, NaN or garbled
 record, a dead bias, a held LO pair not where the deck set it, a gain of the wrong sign,
 per-device densities that do not add up to the total, or a res_high_po body that makes
-no thermal noise.
+no thermal noise (but a dummy of the core with both ends on one net, which can make
+none); on a missing or unreadable cells.spice, one with no rkz_core, no gm
+stage or fewer than N_TOP_MIN top switches, a top switch of the netlist missing from a
+crossing run, and a noise source in the core that is no device of the netlist.
 """
 
 import math
@@ -56,7 +65,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rakz import benchio, measure as m  # noqa: E402
+from rakz import benchio, measure as m, netclass  # noqa: E402
 
 F1, F2 = 1.0, 1e3          # the specified band, Hz
 F_RF = 100e3               # commutation frequency, Hz (2 x the 50 kHz LO)
@@ -72,13 +81,15 @@ CROSS_SGN = [-0.75, -0.625] + [(k - 10) * 0.0625 for k in range(2, 19)] + [0.625
 # the op_*.dat rows, in the deck's order
 LEVELS = ["nb", "vgm", "vlob", "vlot", "vcmref", "pg", "idd",
           "loi_cm", "loq_cm", "loi_diff", "loq_diff"]
-# RF-side sources (ahead of the quad), by instance path
-RF_SIDE = ("xdut.xcore.xgm.", "xdut.xpin.",
-           "xb.rdrp", "xb.rdrn", "xb.redp", "xb.redn", "xb.rsegp", "xb.rsegn",
-           "xb.rext", "xb.rint", "xb.rgp", "xb.rgn", "xb.resp", "xb.resn")
-TOP_SWITCH = "xdut.xcore.xquad.xmt"      # the quad's top layer (LOQ): xmt1..xmt4
-N_TOP = 4
-GM_STAGE = "xdut.xcore.xgm."
+# the core's instance path: xdut in benches/noise.sp, xcore in cells/rakzdemod.sp
+CORE = "xdut.xcore"
+CELLS = "cells.spice"      # the run's netlist of the cells, written by signoff
+# RF-side sources outside the core (ahead of the quad), by instance path; the core's
+# gm stage is found in the netlist (netclass)
+RF_OTHER = ("xdut.xpin.",
+            "xb.rdrp", "xb.rdrn", "xb.redp", "xb.redn", "xb.rsegp", "xb.rsegn",
+            "xb.rext", "xb.rint", "xb.rgp", "xb.rgn", "xb.resp", "xb.resn")
+N_TOP_MIN = 4              # the quad's top layer: four switches, each one or more fingers
 
 
 # ---------------------------------------------------------------- records
@@ -134,10 +145,16 @@ def read_noise(path):
 
 
 def device_name(vec):
-    """Instance path of one device total. ngspice names them onoise.T.PATH.ELEMENT for
-    a device inside a kit subcircuit (T its type letter, ELEMENT the kit's inner device:
-    PATH is the instance), onoise_r.PATH for a resistor (a kit resistor's inner
-    rbody / rhead is dropped) and onoise_NAME for a top-level element."""
+    """Instance path of one device total. ngspice (45) names them onoise.T.PATH.ELEMENT
+    for a device inside a kit subcircuit (T its type letter, ELEMENT the kit's inner
+    device: PATH is the instance), onoise_r.PATH for a resistor (a kit resistor's inner
+    rbody / rhead is dropped) and onoise_NAME for a top-level element. The same holds
+    under the extracted core: a kit fet at xdut.xcore.x13 is
+    onoise.m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8 (PATH xdut.xcore.x13), and a
+    res_high_po_1p41 unit at xdut.xcore.x87, whose kit subcircuit holds one
+    sky130_fd_pr__res_high_po x0, is onoise_r.xdut.xcore.x87.x0.rbody and .rhead (PATH
+    xdut.xcore.x87.x0: by_device sums it onto x87). Seen in a .noise run of ngspice 45
+    on the kit's continuous models with pts_per_summary = 1 and wr_vecnames."""
     if vec.startswith("onoise."):
         path = vec[len("onoise."):].partition(".")[2]
         return path.rsplit(".", 1)[0] if "." in path else path
@@ -160,8 +177,8 @@ def contributions(dens, what):
     if not vecs:
         raise m.MeasureError(f"{what}: no per-device contributions (pts_per_summary missing?)")
     vs = set(vecs)
-    parts = {n for n in vecs for o in vs
-             if o != n and (n.startswith(o + ".") or n.startswith(o + "_"))}
+    parts = {n for n in vecs
+             if any(c in "._" and n[:i] in vs for i, c in enumerate(n))}
     out = {}
     for n in vecs:
         if n in parts:
@@ -182,17 +199,61 @@ def contributions(dens, what):
     return out
 
 
-def check_poly(dens, what):
+def core_classes(d):
+    """The core's device classes from the run's cells.spice (netclass.load), with at
+    least N_TOP_MIN top switches; raises on a missing, garbled or unclassifiable file."""
+    cls = netclass.load(d / CELLS, "rkz_core", CORE)
+    if len(cls.top) < N_TOP_MIN:
+        raise m.MeasureError(f"{d / CELLS}: {len(cls.top)} top switches in rkz_core "
+                             f"({sorted(cls.top)}), the quad has at least {N_TOP_MIN}")
+    return cls
+
+
+def by_device(c, cls, what):
+    """Contributions {instance: density} with each instance under the core summed in
+    power onto the netlist device it belongs to (cls.owner: a kit resistor unit's inner
+    x0 onto the unit); others kept. Raises on a source under the core that is no device
+    of the netlist (the run did not simulate that cells.spice)."""
+    out = {}
+    for k, v in c.items():
+        dev = k
+        if k == CORE or k.startswith(CORE + "."):
+            dev = cls.owner(k)
+            if dev is None:
+                raise m.MeasureError(f"{what}: noise source {k} is no device of rkz_core "
+                                     f"in {CELLS}")
+        out[dev] = np.sqrt(out.get(dev, 0.0) ** 2 + v ** 2)
+    return out
+
+
+def rf_sources(keys, cls):
+    """The RF-side sources among keys: the core's gm stage and RF_OTHER."""
+    return {k for k in keys if k in cls.gm or k.startswith(RF_OTHER)}
+
+
+def shorted(path, cls):
+    """True for a resistor of the core whose two ends are on one net in the netlist (a
+    layout dummy: every terminal on VSS or VDD), which puts no noise on any node."""
+    if not path.startswith(CORE + "."):
+        return False
+    dev = cls.owner(path)
+    return dev is not None and cls.devices[dev].nets[0] == cls.devices[dev].nets[1]
+
+
+def check_poly(dens, what, cls):
     """res_high_po bodies in the channel (the kit's 'rbody' element under xdut) must each
-    make thermal noise at every frequency; there must be at least one. Returns the count."""
+    make thermal noise at every frequency, but for the core's shorted dummies (shorted);
+    there must be at least one. Returns (bodies checked, shorted dummies left out)."""
     bodies = [n for n in dens if n.startswith("onoise_r.xdut.") and n.endswith(".rbody_thermal")]
-    if not bodies:
+    dummies = [n for n in bodies if shorted(n[len("onoise_r."):-len(".rbody_thermal")], cls)]
+    live = [n for n in bodies if n not in dummies]
+    if not live:
         raise m.MeasureError(f"{what}: no res_high_po body found in the channel's noise")
-    for n in bodies:
+    for n in live:
         if not np.all(dens[n] > 0):
             raise m.MeasureError(f"{what}: {n[len('onoise_r.'):]} makes no thermal noise: "
                                  "poly resistors are silent in this run")
-    return len(bodies)
+    return len(live), len(dummies)
 
 
 def rms_sq(f, d, f1, f2):
@@ -241,12 +302,13 @@ def switch_average(levels, dens_by_level, a_lo=A_LO, edge_max=EDGE_MAX):
     return out
 
 
-def estimate(f, a_if, dens_lf, f_hf, a_hf, dens_hf, switch=None):
+def estimate(f, a_if, dens_lf, f_hf, a_hf, dens_hf, switch=None, *, rf):
     """The estimate for one frozen state.
 
     f, a_if: the 1 Hz..1 kHz grid and A_frozen there (complex); dens_lf: {device:
     density} on f. f_hf, a_hf, dens_hf: the same around 100 kHz (F_RF must be a point).
     switch: {device: LO-averaged density on f} replacing those devices' frozen values.
+    rf: the RF-side devices (rf_sources); every other device is a baseband source.
     Returns (vn2, bb2, fold2, sw2, contrib {device: V^2 input-referred}), all in V^2.
     """
     if f.size != len(next(iter(dens_lf.values()))) or a_if.size != f.size:
@@ -265,7 +327,7 @@ def estimate(f, a_if, dens_lf, f_hf, a_hf, dens_hf, switch=None):
     contrib, bb2, fold2, sw2 = {}, 0.0, 0.0, 0.0
     fold = (F2 - F1) * (math.pi / 2) ** 2
     for dev, d in dens_lf.items():
-        if dev.startswith(RF_SIDE):
+        if dev in rf:
             if dev not in dens_hf:
                 raise m.MeasureError(f"{dev} is missing from the 100 kHz run")
             p = float(dens_hf[dev][k]) ** 2 / a_rf ** 2 * fold
@@ -283,6 +345,7 @@ def estimate(f, a_if, dens_lf, f_hf, a_hf, dens_hf, switch=None):
 
 def run():
     d = benchio.run_dir()
+    cls = core_classes(d)
 
     # switch flicker through the top layer's crossings
     lv, sweep = [], []
@@ -295,11 +358,14 @@ def run():
             raise m.MeasureError(f"crossing {kk}: LOQ held at {lev['loq_diff']:.4f} V, "
                                  f"the sweep sets {want:.4f} V")
         fx, dens = read_noise(d / f"nx_{kk}.dat")
-        c = contributions(dens, f"crossing {kk}")
-        top = {k: v for k, v in c.items() if k.startswith(TOP_SWITCH)}
-        if len(top) != N_TOP:
+        c = by_device(contributions(dens, f"crossing {kk}"), cls, f"crossing {kk}")
+        top = {k: v for k, v in c.items() if k in cls.top}
+        missing = sorted(cls.top - set(top))
+        if missing:
+            more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
             raise m.MeasureError(f"crossing {kk}: {len(top)} top-layer switches found, "
-                                 f"expected {N_TOP} ({TOP_SWITCH}*)")
+                                 f"{CELLS} has {len(cls.top)}: missing "
+                                 f"{', '.join(missing[:3])}{more}")
         lv.append(lev["loq_diff"])
         sweep.append(top)
         if kk == 0:
@@ -327,26 +393,34 @@ def run():
         # polarity (architecture): A_frozen has the sign of sgn(LOI) * sgn(LOQ)
         if not a_if[-1].real * si * sq > 0:
             raise m.MeasureError(f"{what}: A_frozen(1 kHz) = {a_if[-1]:.4g} has the wrong sign")
-        n_poly = check_poly(dl, what)
-        cl = contributions(dl, what)
-        ch = contributions(dh, what + " at 100 kHz")
-        if not any(k.startswith(GM_STAGE) for k in cl):
-            raise m.MeasureError(f"{what}: no gm-stage device ({GM_STAGE}*) among the sources")
+        n_poly = check_poly(dl, what, cls)
+        cl = by_device(contributions(dl, what), cls, what)
+        ch = by_device(contributions(dh, what + " at 100 kHz"), cls, what + " at 100 kHz")
+        if not any(k in cls.gm for k in cl):
+            raise m.MeasureError(f"{what}: no gm-stage device (a terminal on SP or SN in "
+                                 f"{CELLS}) among the sources")
         missing = set(switch) - set(cl)
         if missing:
             raise m.MeasureError(f"{what}: top switches {sorted(missing)} missing")
-        vn2, bb2, fold2, sw2, contrib = estimate(fl, a_if, cl, fh, a_hf, ch, switch)
+        rf = rf_sources(cl, cls)
+        vn2, bb2, fold2, sw2, contrib = estimate(fl, a_if, cl, fh, a_hf, ch, switch, rf=rf)
         k100 = int(np.argmin(np.abs(fh - F_RF)))
         results[st] = dict(vn2=vn2, bb2=bb2, fold2=fold2, sw2=sw2, contrib=contrib,
                            g1k=2 / math.pi * abs(a_if[-1]), a100=abs(a_hf[k100]),
-                           poly=n_poly)
+                           poly=n_poly, rf=rf)
 
     worst = m.worst_max([math.sqrt(r["vn2"]) for r in results.values()])
     st = next(s for s, r in results.items() if math.sqrt(r["vn2"]) == worst)
     r = results[st]
     print(f"# estimate from .noise at frozen LO states (method: benches/noise.py); "
           f"worst state {st} {STATES[st]}")
-    print(f"# res_high_po bodies with thermal noise: {r['poly']}")
+    print(f"# res_high_po bodies with thermal noise: {r['poly'][0]} (shorted dummies "
+          f"of the core left out: {r['poly'][1]})")
+    print(f"# {CELLS}: rkz_core {'flat' if cls.flat else 'hierarchical'}, "
+          f"{len(cls.devices)} devices, {len(cls.gm)} gm-stage, {len(cls.top)} top switches")
+    gm2 = sum(p for dev, p in r["contrib"].items() if dev in cls.gm)
+    print(f"# gm stage, all {len(cls.gm)} devices (RF side, folded): "
+          f"{math.sqrt(gm2) * 1e6:.3g} uVrms")
     for s, x in results.items():
         benchio.emit(f"vn_{s}_uvrms", math.sqrt(x["vn2"]) * 1e6)
     benchio.emit("vn_baseband_uvrms", math.sqrt(r["bb2"]) * 1e6)
@@ -356,7 +430,7 @@ def run():
     benchio.emit("a_frozen_100k_db", 20 * math.log10(r["a100"]))
     ranked = sorted(r["contrib"].items(), key=lambda kv: kv[1], reverse=True)[:3]
     for i, (dev, p) in enumerate(ranked, 1):
-        side = "RF side, folded" if dev.startswith(RF_SIDE) else "baseband"
+        side = "RF side, folded" if dev in r["rf"] else "baseband"
         print(f"# top{i}: {dev} ({side}) {math.sqrt(p) * 1e6:.3g} uVrms")
         benchio.emit(f"top{i}_share_pct", 100 * p / r["vn2"])
     benchio.emit("vn_uvrms", worst * 1e6)

@@ -2,8 +2,10 @@
 * Pins: VDD VSS, INP INN (sense electrodes, AC-coupled off chip), LOIP LOIN (LO 0/180 deg),
 * LOQP LOQN (LO 90/270 deg), OUTP OUTN (buffered baseband).
 * The capacitors marked "wire" are estimated wire loads, each with its assumed length
-* at 0.1 fF/um (met1/met2 over field, area plus fringe); they stand until the core is
-* drawn and extracted.
+* at 0.1 fF/um (met1/met2 over field, area plus fringe), of the wires between blocks
+* and to the pads, outside the drawn core: the core's own wiring comes from its
+* extraction (signoff/rakzdemod.toml lists rkz_core with its layout). They stand
+* until the rest of the channel is drawn.
 .subckt rakzdemod VDD VSS INP INN LOIP LOIN LOQP LOQN OUTP OUTN
 xbias VDD VSS NB VGM VLOB VLOT VCMREF                 rkz_bias
 xpin  INP INN LOIP LOIN LOQP LOQN VGM VLOB VLOT VSS   rkz_pinbias

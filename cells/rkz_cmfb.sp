@@ -9,8 +9,9 @@
 * W/L = 1/4 in strong inversion: gm about 20 uS keeps the loop's crossover near 300 kHz
 XM1  DA  VCMS   T   VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2  PG  VCMREF T   VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror: pfet_01v8_lvt at the bleeds' current density (W/L = 3 at 2.5 uA against
-* 25 at 21 uA), so PG sits at the bleeds' V_SG when the loop balances (R6)
+* mirror: pfet_01v8_lvt, W/L = 3 at 2.5 uA (the bleeds: 150 at about 22 uA, a
+* lower density, so PG sits a little above the mirror diode when the loop balances;
+* the OTA's gain makes the CM error of that small, printed by the cmfb bench) (R6)
 XM3  DA  DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM4  PG  DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * tail: one NB unit, 5 uA

@@ -9,7 +9,9 @@
 * Levels: IDP/IDN about 0.35 V at a bottom crossing (VLOB - V_GS), X/Y about 0.62 V
 * at a top crossing (VLOT - V_GS); each on switch keeps V_DS >= 0.1 V at the other
 * layer's LO peak, when the two layers are 90 deg apart (the worst pairing is built in).
-.subckt rkz_quad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS
+* X and Y (bottom drains, top sources) are ports so that the core's top level names
+* them as its drawing labels them; the benches read them (nothing else connects there).
+.subckt rkz_quad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y
 * bottom layer: nfet_01v8_lvt, W/L = 320, weak inversion at 15 uA, so V_GS stays near
 * 0.5 V and the 0.4 V differential LO steers the pair within about +/-70 mV
 XMB1 X   LOIP IDP VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58

@@ -265,22 +265,39 @@ def test_leaksummary_as_a_command(tmp_path):
 CHANNEL_DECKS = {"gain": ["gain.dat"], "demod": ["demod60.dat", "demod61.dat"],
                  "offset": ["offset.dat"],
                  "leak": [f"leak_{r}.dat" for r in
-                          ("s_gain", "s_floor", "s_loi", "s_loq", "g_gain", "g_floor", "g_loi")],
+                          ("s_gain", "s_floor", "s_floor2", "s_loi", "s_loq",
+                           "g_gain", "g_floor", "g_floor2", "g_loi")],
                  "compression": [f"comp{k}.dat" for k in range(8)]}
 
 
 def deck_wrdata(deck):
-    """{file: [vector, ...]} of every wrdata line of benches/<deck>.sp."""
-    out = {}
+    """{file: [vector, ...]} of every wrdata line of benches/<deck>.sp, with the
+    file names of a control loop expanded: `foreach k ...` gives $k ({$k}), and
+    `set NAME = ( a b ... )` gives $NAME[$k] (the loop counts from 1 there)."""
+    lists, loop, out = {}, None, {}
     for line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines():
         f = line.split()
-        if f and f[0].lower() == "wrdata":
-            out[f[1]] = f[2:]
+        if len(f) > 3 and f[0] == "set" and f[2] == "=" and f[3] == "(":
+            lists[f[1]] = f[4:f.index(")")]
+        elif f and f[0] == "foreach":
+            loop = f[2:]
+        elif f and f[0] == "end":
+            loop = None
+        elif f and f[0].lower() == "wrdata":
+            names = [f[1]]
+            if loop is not None:
+                names = []
+                for k in loop:
+                    name = f[1].replace("{$k}", k)
+                    name = re.sub(r"\$(\w+)\[\$k\]", lambda m: lists[m.group(1)][int(k) - 1], name)
+                    names.append(name)
+            for n in names:
+                out[n] = f[2:]
     return out
 
 
 def short(vec):
-    """v(xdut.xcore.xgm.sp) -> sp; idd -> idd."""
+    """v(xdut.xcore.sp) -> sp; idd -> idd."""
     m = re.fullmatch(r"v\((.+)\)", vec.lower())
     return (m.group(1) if m else vec.lower()).rsplit(".", 1)[-1]
 
@@ -304,10 +321,12 @@ def test_startup_deck_columns():
 
 def test_cmfb_deck_prints_what_the_script_reads():
     text = (ROOT / "benches" / "cmfb.sp").read_text()
-    prints = re.findall(r"^print (.+) > (cmfb_\w+_op\.txt)$", text, re.M)
-    assert sorted(f for _, f in prints) == ["cmfb_pm_op.txt", "cmfb_pp_op.txt", "cmfb_xx_op.txt"]
-    want = set(["m_xm1", "m_xm2", "m_xm5", "m_xm3", "m_xm4", "i_xmb1", "i_xmb2", "i_xmt1",
-                "i_xmt2", "vb", "vg", "vlb", "vlt", "vcr", "vpg", "vop", "von"])
+    prints = re.findall(r"^\s*print (.+) > (cmfb_\$st\[\$k\]_op\.txt)$", text, re.M)
+    assert len(prints) == 1
+    cmfb = load_script("cmfb")
+    states = re.search(r"^set st\s*=\s*\((.*)\)", text, re.M).group(1).split()
+    assert states == list(cmfb.STATES)
+    want = set(cmfb.OTA + list(cmfb.LEVELS) + cmfb.EXTRA + cmfb.PINS)
     for names, _ in prints:
         assert set(names.split()) == want
     assert sorted(deck_wrdata("cmfb")) == ["cmfb_pm_ac.dat", "cmfb_pp_ac.dat", "cmfb_xx_ac.dat"]

@@ -17,9 +17,22 @@ F = 10.0 * 10 ** (np.arange(141) / 20)             # the deck's ac dec 20 10 100
 LOOPS = [(1000.0, 500.0, 4e6), (1000.0, 500.0, 1e6), (800.0, 600.0, 2e6)]
 
 OP = {"m_xm1": 0.12, "m_xm2": 0.2, "m_xm5": 0.08, "m_xm3": 0.15, "m_xm4": 0.3,
-      "i_xmb1": 21e-6, "i_xmb2": 0.4e-6, "i_xmt1": 20.5e-6, "i_xmt2": 0.6e-6,
       "vb": LEVELS["nb"], "vg": LEVELS["vgm"], "vlb": LEVELS["vlob"], "vlt": LEVELS["vlot"],
       "vcr": LEVELS["vcmref"], "vpg": LEVELS["pg"], "vop": 1.104, "von": 1.102}
+VGS_B, VGS_T = 0.52, 0.71          # conducting switches' V_GS: bottom, top layer
+
+
+def pins(state, d_b=None, d_t=None):
+    """LO pins held as the state says (0.4 V apart, or at the crossing) and the
+    common sources one conducting V_GS below the higher gate of their pair."""
+    si, sq = {"pp": (1, 1), "pm": (1, -1), "xx": (0, 0)}[state]
+    d_b = 0.4 * si if d_b is None else d_b
+    d_t = 0.4 * sq if d_t is None else d_t
+    lb, lt = LEVELS["vlob"], LEVELS["vlot"]
+    out = {"vloip": lb + d_b / 2, "vloin": lb - d_b / 2, "vloqp": lt + d_t / 2, "vloqn": lt - d_t / 2}
+    out["vidp"] = out["vidn"] = lb + abs(d_b) / 2 - VGS_B
+    out["vx"] = out["vy"] = lt + abs(d_t) / 2 - VGS_T
+    return out
 
 
 def margin(t0, p1, p2):
@@ -30,11 +43,12 @@ def margin(t0, p1, p2):
     return 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2)), fc
 
 
-def write_state(d, s, loop, sign=1.0, **op):
+def write_state(d, s, loop, sign=1.0, d_b=None, d_t=None, **op):
     t0, p1, p2 = loop
     tr = sign * t0 / ((1 + 1j * F / p1) * (1 + 1j * F / p2))
     write_wrdata(d / f"cmfb_{s}_ac.dat", F, ["tre", "tim"], {"tre": tr.real, "tim": tr.imag})
-    vals = dict(OP, **op)
+    vals = dict(OP, **pins(s, d_b, d_t))
+    vals.update(op)
     (d / f"cmfb_{s}_op.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in vals.items()))
 
 
@@ -70,8 +84,11 @@ def test_printed_operating_points(tmp_path, monkeypatch, capsys):
     f = run_ok(cmfb, capsys)
     assert f["ota_margin_min_pp_mv"] == pytest.approx(80.0, abs=1e-6)
     assert f["ota_margin_min_xx_mv"] == pytest.approx(-20.0, abs=1e-6)
-    assert f["xmb1_pm_ua"] == pytest.approx(21.0, abs=1e-6)
-    assert f["xmt2_pp_ua"] == pytest.approx(0.6, abs=1e-6)
+    assert f["loi_diff_pm_v"] == pytest.approx(0.4, abs=1e-6)
+    assert f["loq_diff_pm_v"] == pytest.approx(-0.4, abs=1e-6)
+    assert f["loq_diff_xx_v"] == pytest.approx(0.0, abs=1e-6)
+    assert f["vgs_idp_pp_v"] == pytest.approx(VGS_B, abs=1e-6)
+    assert f["vgs_y_pm_v"] == pytest.approx(VGS_T, abs=1e-6)
     assert f["cm_error_pp_mv"] == pytest.approx(3.0, abs=1e-6)
     assert f["cm_error_xx_mv"] == pytest.approx(-7.5, abs=1e-6)
 
@@ -126,3 +143,23 @@ def test_nan_in_the_loop(tmp_path, monkeypatch, capsys):
     p.write_text("\n".join(lines) + "\n")
     at_run(monkeypatch, tmp_path)
     run_fails(cmfb, capsys, "cmfb_pp_ac.dat", "nan")
+
+
+# ------------------------------------------------------------------ held states (R1)
+
+@pytest.mark.parametrize("state, pair, d, why", [
+    ("pp", "d_b", 0.2, "LOI pair 0.2 V apart, not held"),       # the 1 nF not bypassed
+    ("pm", "d_t", 0.4, "LOQ pair 0.4 V apart, not held"),       # the wrong sign
+    ("pp", "d_t", -0.4, "LOQ pair -0.4 V apart, not held"),
+    ("xx", "d_b", 0.02, "not at its crossing"),
+])
+def test_state_not_held(tmp_path, monkeypatch, capsys, state, pair, d, why):
+    at_run(monkeypatch, folder(tmp_path, **{state: {pair: d}}))
+    run_fails(cmfb, capsys, f"state {state}", why)
+
+
+@pytest.mark.parametrize("node, v", [("vx", 0.05), ("vidn", 1.5)])
+def test_switch_source_not_conducting(tmp_path, monkeypatch, capsys, node, v):
+    # a top source pulled near ground, a bottom source above its gates
+    at_run(monkeypatch, folder(tmp_path, pm={node: v}))
+    run_fails(cmfb, capsys, "state pm", f"on {node[1:].upper()}")

@@ -1,8 +1,11 @@
 """benches/leak.py on synthetic leak runs (design review, R1, R2, R10).
 
 Base set: channel gain 10 (20 dB), Gilbert gain 0.5 dB lower; input-referred
-floors +0.3 uV (channel) and -0.2 uV (Gilbert); leak offsets +1.2 uV from LOIP,
--0.6 uV from LOQP and +120 uV in the Gilbert variant, so rejection_db = 40.00.
+static offsets (as a mismatch sample has) +250 uV (channel) and -180 uV (Gilbert)
+in every run of the mode; the no-leak runs repeated at another time step differ
+by +0.3 uV (channel) and -0.2 uV (Gilbert): the floor, 0.3 uV; leak offsets
++1.2 uV from LOIP, -0.6 uV from LOQP and +120 uV in the Gilbert variant, each on
+top of its mode's static offset, so rejection_db = 40.00.
 Every leak run carries its LO line at INP at the value that 0.5 pF gives
 (about 121 uV) and its mixing products at the output (300 uV at 50 kHz, 100 uV at
 150 kHz, 500 uV at 200 kHz), against 1 uV of each in the no-leak runs.
@@ -21,9 +24,11 @@ leak = load_script("leak")
 T_A, T_B = 0.49e-3, 2.5e-3
 G_S = 10.0                                   # channel, V/V
 G_G = 10.0 * 10 ** (-0.5 / 20)               # Gilbert variant, 0.5 dB lower
-FLOOR_S, FLOOR_G = 0.3e-6, -0.2e-6           # no-leak runs, input-referred (V)
+STATIC_S, STATIC_G = 250e-6, -180e-6         # static offsets, input-referred (V)
+REP_S, REP_G = 0.3e-6, -0.2e-6               # floor2 run less floor run, input-referred (V)
 OFF_LOI, OFF_LOQ, OFF_GIL = 1.2e-6, -0.6e-6, 120e-6
-FILES = ("s_gain", "s_floor", "s_loi", "s_loq", "g_gain", "g_floor", "g_loi")
+FILES = ("s_gain", "s_floor", "s_floor2", "s_loi", "s_loq",
+         "g_gain", "g_floor", "g_floor2", "g_loi")
 
 
 def injected(f):
@@ -36,16 +41,21 @@ def injected(f):
     return A_LO * abs(z_line / (z_line + z_leak))
 
 
-def leak_rec(run, floor=None, off=None, inj=1.0, lines=None, gain=None, held=0.4, **over):
-    """One run's record. floor: the mode's no-leak offset (input-referred, V);
-    off: this run's leak offset (V, input-referred); inj: the INP line as a share of
+def leak_rec(run, static=None, rep=None, off=None, inj=1.0, lines=None, gain=None, held=0.4,
+             **over):
+    """One run's record. static: the mode's static offset (input-referred, V), in
+    every run of the mode; rep: a floor2 run's DC less its floor run's (V,
+    input-referred); off: this run's leak offset on top of the static one (V,
+    input-referred); inj: the INP line as a share of
     injected(); lines: output line amplitudes (V); gain: the mode's gain (V/V);
     held: the Gilbert variant's LOQ pair differential (V)."""
     mode = run[0]
     f_lo = 50e3 if mode == "s" else 100e3
     g = gain if gain is not None else (G_S if mode == "s" else G_G)
-    fl = FLOOR_S if mode == "s" else FLOOR_G
-    fl = fl if floor is None else floor
+    fl = STATIC_S if mode == "s" else STATIC_G
+    fl = fl if static is None else static
+    if run.endswith("floor2"):
+        fl += (REP_S if mode == "s" else REP_G) if rep is None else rep
     f_max = 150e3 if mode == "s" else 200e3         # the highest line the mode analyses
     if run == "g_gain":
         f_max = 150e3                                # only the 101 kHz carrier there
@@ -55,7 +65,7 @@ def leak_rec(run, floor=None, off=None, inj=1.0, lines=None, gain=None, held=0.4
     if run.endswith("gain"):
         vin += tone(t, 2e-3, 101e3, 25)
         vout += tone(t, g * 2e-3, 1e3, -30)
-    elif run.endswith("floor"):
+    elif run.endswith(("floor", "floor2")):
         for f in ((50e3, 150e3) if mode == "s" else (200e3,)):
             vout += tone(t, 1e-6, f, 45)
     else:
@@ -152,15 +162,30 @@ def test_worst_leak_from_loqp(base, tmp_path, monkeypatch, capsys, fast_load):
 
 
 def test_floor_from_the_gilbert_runs(base, tmp_path, monkeypatch, capsys, fast_load):
-    # floors +0.2 uV (channel) and -0.3 uV (Gilbert): the leak runs' DC is unchanged,
-    # so the offsets become 1.5 - 0.2 = 1.3 uV, -0.3 - 0.2 = -0.5 uV, 119.8 + 0.3 = 120.1 uV
-    variant(base, tmp_path, s_floor=dict(floor=0.2e-6), g_floor=dict(floor=-0.3e-6))
+    # repeatability +0.2 uV (channel) and -0.3 uV (Gilbert), the other order from the
+    # base set's: the floor is 0.3 uV, from the Gilbert runs; offsets unchanged
+    variant(base, tmp_path, s_floor2=dict(rep=0.2e-6), g_floor2=dict(rep=-0.3e-6))
     at_run(monkeypatch, tmp_path)
     f = run_ok(leak, capsys)
     assert f["floor_uv"] == pytest.approx(0.3, rel=1e-3)
-    assert f["offset_channel_uv"] == pytest.approx(1.3, rel=1e-3)
-    assert f["offset_gilbert_uv"] == pytest.approx(120.1, rel=1e-3)
-    assert f["rejection_db"] == pytest.approx(20 * math.log10(120.1 / 1.3), abs=0.01)
+    assert f["offset_channel_uv"] == pytest.approx(1.2, rel=1e-3)
+    assert f["offset_gilbert_uv"] == pytest.approx(120.0, rel=1e-3)
+    assert f["rejection_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_large_static_offset_with_a_small_leak(base, tmp_path, monkeypatch, capsys, fast_load):
+    # design review R11: a sample with 2 mV (channel) and -3 mV (Gilbert) of static
+    # input offset in every run still measures its 1.2 uV leak against its own
+    # no-leak run, with the 0.3 uV floor
+    variant(base, tmp_path, **{r: dict(static=2e-3) for r in FILES if r[0] == "s"},
+            **{r: dict(static=-3e-3) for r in FILES if r[0] == "g"})
+    at_run(monkeypatch, tmp_path)
+    f = run_ok(leak, capsys)
+    assert f["static_channel_uv"] == pytest.approx(2000, rel=1e-3)
+    assert f["static_gilbert_uv"] == pytest.approx(-3000, rel=1e-3)
+    assert f["floor_uv"] == pytest.approx(0.3, rel=1e-2)
+    assert f["offset_channel_uv"] == pytest.approx(1.2, rel=1e-2)
+    assert f["rejection_db"] == pytest.approx(40.0, abs=0.05)
 
 
 def test_clamped_at_the_floor(base, tmp_path, monkeypatch, capsys, fast_load):
@@ -227,7 +252,8 @@ def test_channel_that_does_not_mix(base, tmp_path, monkeypatch, capsys, fast_loa
 
 
 def test_floor_too_high(base, tmp_path, monkeypatch, capsys, fast_load):
-    variant(base, tmp_path, s_floor=dict(floor=1.5e-6))
+    # a coarse floor still fails (R11): the two no-leak runs 1.5 uV apart
+    variant(base, tmp_path, s_floor2=dict(rep=1.5e-6))
     at_run(monkeypatch, tmp_path)
     run_fails(leak, capsys, "floor")
 

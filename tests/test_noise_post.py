@@ -9,6 +9,11 @@ of density d_100k at 100 kHz adds (d_100k / |A_frozen(100 kHz)|)^2 (1 kHz - 1 Hz
 of height H over |v| < 0.3 V and p the sine LO's dwell density, so its LO average
 is the tent's area, 0.3 V x H, exactly (the sweep's levels include the tent's
 corners, so the trapezoid rule is exact too).
+
+Each run folder also holds cells.spice, the netlist the run simulated: the schematic
+shape (rkz_core over rkz_gm, rkz_quad, rkz_load) for the device names above, and the
+flat extracted shape (renumbered X devices, fingers and units, dummies, parasitic
+capacitors) for a run whose device names follow it (build_flat).
 """
 
 import math
@@ -17,7 +22,7 @@ import os
 import numpy as np
 import pytest
 
-from benchrec import LEVELS, at_run, load_script, run_fails, run_ok, write_wrdata
+from benchrec import LEVELS, at_run, figures, load_script, run_fails, run_ok, write_wrdata
 from rakz.measure import MeasureError
 
 noise = load_script("noise")
@@ -57,6 +62,103 @@ def vn_expected(a_if, a_hf):
 BODY_TOTAL = math.hypot(LF[BODY], LF[HEAD])      # one kit resistor: body and head in power
 
 
+# the schematic shape of the core, as signoff writes it with --schematic (sizes as in
+# cells/, padded terminals dropped: the reader does not need them)
+CELLS_SCHEMATIC = """* The cells of bench noise
+* rkz_core
+.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
+xgm   INP INN IDP IDN NB VSS SP SN           rkz_gm
+xquad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y rkz_quad
+xload VDD OP ON PG VCMS                      rkz_load
+.ends rkz_core
+
+* rkz_gm
+.subckt rkz_gm INP INN IDP IDN NB VSS SP SN
+XM1  IDP INP SP  VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5
+XM2  IDN INN SN  VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5
+XRD  SP  SN  VSS sky130_fd_pr__res_high_po_1p41 l=13
+XM3  SP  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1
+XM4  SN  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1
+.ends rkz_gm
+
+* rkz_quad
+.subckt rkz_quad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y
+XMB1 X   LOIP IDP VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
+XMB2 Y   LOIN IDP VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
+XMB3 Y   LOIP IDN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
+XMB4 X   LOIN IDN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
+XMT1 ON  LOQP X   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
+XMT2 OP  LOQN X   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
+XMT3 OP  LOQP Y   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
+XMT4 ON  LOQN Y   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
+.ends rkz_quad
+
+* rkz_load
+.subckt rkz_load VDD OP ON PG VCMS
+XRLP VDD OP  VDD sky130_fd_pr__res_high_po_1p41 l=372
+XRLN VDD ON  VDD sky130_fd_pr__res_high_po_1p41 l=372
+XMBP OP  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=8
+XMBN ON  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=8
+XCFP OP  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCFN ON  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+.ends rkz_load
+"""
+
+# the flat extracted shape: the gm stage as two pair fingers, two series R_DEG units
+# and one sink finger on the SP side (the SN side's devices make no noise in these
+# runs), the top layer as two fingers a switch (drain and source either way round),
+# dummies (one with its gate on LOQP), a bottom-layer finger, loads, parasitic
+# capacitors and a continued line
+CELLS_FLAT = """* The cells of bench noise
+* rkz_core, extracted by Magic
+.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
+X0 sp INP idp VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
+X1 idp INP sp VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
+X2 sn INN idn VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
+X3 idn INN sn VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
+X4 sp net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
+X5 sn net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
+X6 VSS NB sp VSS sky130_fd_pr__nfet_01v8 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 w=7.5 l=1
+X7 sn NB VSS VSS sky130_fd_pr__nfet_01v8 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 w=7.5 l=1
+X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=2.175 pd=15.58 as=0 ps=0 w=7.5 l=1
+X9 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=6.5
+X10 x LOIP idp VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X20 ON LOQP x VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=4.06 ps=28.58 w=14 l=1
+X21 x LOQP ON VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
+X22 OP LOQN x VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=4.06 ps=28.58 w=14 l=1
+X23 x LOQN OP VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
+X24 OP LOQP y VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14 l=1
+X25 y LOQP OP VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
+X26 ON LOQN y VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14 l=1
+X27 y LOQN ON VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29
++ as=4.06 ps=28.58 w=14 l=1
+X28 VSS LOQP VSS VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=0 ps=0 w=14 l=1
+X30 net_n31_3_122_765 OP VDD sky130_fd_pr__res_high_po_0p35 l=26.32
+X31 VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=26.32
+X32 OP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=7.25 pd=50.29 as=14.5 ps=100.58 w=50 l=8
+X33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=14.5 pd=100.58 as=0 ps=0 w=50 l=8
+X34 ON VCMS sky130_fd_pr__cap_mim_m3_1 l=25 w=20
+C0 sp VSS 1.21f
+C1 OP ON 0.52f
+C2 x VSS 3.3f
+.ends rkz_core
+"""
+FLAT_GM = [f"xdut.xcore.x{i}" for i in (0, 1, 2, 3, 4, 5, 6, 7)]
+FLAT_TOP = [f"xdut.xcore.x{i}" for i in range(20, 28)]
+# the schematic run's GM density split in power over flat devices (names as ngspice
+# writes their totals); x4 and x5 are R_DEG units, the kit's inner x0 each with a body
+# and a head
+FLAT_GM_SPLIT = {"onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8": 0.36,
+                 "onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8": 0.36,
+                 "onoise.m.xdut.xcore.x6.msky130_fd_pr__nfet_01v8": 0.16,
+                 "onoise_r.xdut.xcore.x4.x0.rbody": 0.0256,
+                 "onoise_r.xdut.xcore.x4.x0.rhead": 0.0144,
+                 "onoise_r.xdut.xcore.x5.x0.rbody": 0.08}
+FLAT_DUMMY_BODIES = ["onoise_r.xdut.xcore.x9.x0.rbody", "onoise_r.xdut.xcore.x31.x0.rbody"]
+# each schematic top switch as two fingers of half its power
+FLAT_TOPS = [f"onoise.m.xdut.xcore.x{i}.msky130_fd_pr__nfet_01v8" for i in range(20, 28)]
+
+
 # ------------------------------------------------------------------ synthetic files
 
 def levels_file(path, si, sq, **over):
@@ -69,18 +171,23 @@ def levels_file(path, si, sq, **over):
 
 def density_file(path, f, totals, poly=True, drop=(), **vec_over):
     """A .noise density plot as 'wrdata all' writes it under wr_vecnames: the total,
-    the input-referred total, device totals and some of their parts."""
+    the input-referred total, device totals and some of their parts (a fet's .id and
+    .1overf, a _thermal of the first one, each poly body's _thermal)."""
     vecs = {}
     tot2 = sum(v ** 2 for v in totals.values())
     vecs["onoise_spectrum"] = math.sqrt(tot2) * NV
     vecs["inoise_spectrum"] = math.sqrt(tot2) * NV / 10
     for k, v in totals.items():
         vecs[k] = v * NV
-    vecs[GM + ".id"] = 0.8 * totals[GM] * NV            # parts: never added again
-    vecs[GM + ".1overf"] = 0.6 * totals[GM] * NV
-    vecs[TOPS[0] + "_thermal"] = 0.5 * totals[TOPS[0]] * NV
+    fets = [k for k in totals if k.startswith("onoise.m.")]
+    for k in fets:                                      # parts: never added again
+        vecs[k + ".id"] = 0.8 * totals[k] * NV
+        vecs[k + ".1overf"] = 0.6 * totals[k] * NV
+    vecs[fets[-1] + "_thermal"] = 0.5 * totals[fets[-1]] * NV
     if poly:
-        vecs[BODY + "_thermal"] = totals[BODY] * NV
+        for k in totals:
+            if k.endswith(".rbody"):
+                vecs[k + "_thermal"] = totals[k] * NV
     for k in drop:
         del vecs[k]
     vecs.update(vec_over)
@@ -100,21 +207,42 @@ def tent(v):
     return h * math.pi * math.sqrt((2 * A_LO) ** 2 - v ** 2)
 
 
-def build(d, a_if=A_IF, a_hf=A_HF, skip=()):
+def flat(totals):
+    """The densities of a schematic run in the flat extracted shape: GM split over
+    FLAT_GM_SPLIT, each top switch over two fingers of half its power, and the dummy
+    resistors x9 and x31 (both ends on one net) silent, as ngspice gives them."""
+    out = {k: v for k, v in totals.items() if k != GM and k not in TOPS}
+    for k, share in FLAT_GM_SPLIT.items():
+        out[k] = totals[GM] * math.sqrt(share)
+    for i, k in enumerate(FLAT_TOPS):
+        out[k] = totals[TOPS[i // 2]] / math.sqrt(2)
+    for k in FLAT_DUMMY_BODIES:
+        out[k] = 0.0
+    return out
+
+
+def build(d, a_if=A_IF, a_hf=A_HF, skip=(), shape=None, cells=CELLS_SCHEMATIC):
+    """A run folder; shape (flat or None) renames the devices, cells is its cells.spice."""
+    shape = shape or (lambda tot: tot)
     d.mkdir(parents=True, exist_ok=True)
+    (d / "cells.spice").write_text(cells)
     for k, v in enumerate(V_SWEEP):
         levels_file(d / f"opx_{k}.dat", 1, 0, loq_diff=v)
         tot = dict(LF, **{t: tent(v) for t in TOPS})
-        density_file(d / f"nx_{k}.dat", FL, tot, poly=False)
+        density_file(d / f"nx_{k}.dat", FL, shape(tot), poly=False)
     for s, (si, sq) in noise.STATES.items():
         levels_file(d / f"op_{s}.dat", si, sq)
         ac_file(d / f"acl_{s}.dat", FL, a_if[s])
         ac_file(d / f"ach_{s}.dat", FH, a_hf[s])
-        density_file(d / f"nl_{s}.dat", FL, LF)
-        density_file(d / f"nh_{s}.dat", FH, HF)
+        density_file(d / f"nl_{s}.dat", FL, shape(LF))
+        density_file(d / f"nh_{s}.dat", FH, shape(HF))
     for name in skip:
         os.unlink(d / name)
     return d
+
+
+def build_flat(d, cells=CELLS_FLAT, **kw):
+    return build(d, shape=flat, cells=cells, **kw)
 
 
 # ------------------------------------------------------------------ the functions
@@ -159,7 +287,8 @@ def test_estimate_flat_densities():
     hf = {"xdut.xcore.xgm.xm1": np.array([1.0, 60.0, 1.0]) * NV, "xdut.xload.r1": np.ones(3) * NV,
           "xdut.xcore.xquad.xmt1": np.ones(3) * NV}
     sw = {"xdut.xcore.xquad.xmt1": np.full(FL.size, 10 * NV)}
-    vn2, bb2, fold2, sw2, contrib = noise.estimate(FL, a_if, lf, FH, a_hf, hf, sw)
+    rf = {"xdut.xcore.xgm.xm1"}
+    vn2, bb2, fold2, sw2, contrib = noise.estimate(FL, a_if, lf, FH, a_hf, hf, sw, rf=rf)
     g = 10 / math.pi
     assert bb2 == pytest.approx((30 ** 2 + 10 ** 2) * NV ** 2 / g ** 2 * BAND, rel=1e-9)
     assert sw2 == pytest.approx(10 ** 2 * NV ** 2 / g ** 2 * BAND, rel=1e-9)
@@ -167,7 +296,7 @@ def test_estimate_flat_densities():
     assert vn2 == pytest.approx(bb2 + fold2, rel=1e-12)
     assert contrib["xdut.xcore.xgm.xm1"] == pytest.approx(fold2, rel=1e-12)
     # without the LO average the frozen density counts
-    _, bb2f, _, sw2f, _ = noise.estimate(FL, a_if, lf, FH, a_hf, hf)
+    _, bb2f, _, sw2f, _ = noise.estimate(FL, a_if, lf, FH, a_hf, hf, rf=rf)
     assert sw2f == 0 and bb2f == pytest.approx((30 ** 2 + 500 ** 2) * NV ** 2 / g ** 2 * BAND, rel=1e-9)
 
 
@@ -175,16 +304,17 @@ def test_estimate_refuses():
     a = np.full(FL.size, 5.0)
     lf = {"xdut.xload.r1": np.full(FL.size, NV), "xdut.xcore.xgm.xm1": np.full(FL.size, NV)}
     hf = {"xdut.xcore.xgm.xm1": np.full(3, NV)}
+    rf = {"xdut.xcore.xgm.xm1"}
     with pytest.raises(MeasureError, match="100000 Hz"):
-        noise.estimate(FL, a, lf, np.array([98e3, 99e3, 102e3]), np.full(3, 5.0), hf)
+        noise.estimate(FL, a, lf, np.array([98e3, 99e3, 102e3]), np.full(3, 5.0), hf, rf=rf)
     with pytest.raises(MeasureError, match="missing from the 100 kHz"):
-        noise.estimate(FL, a, lf, FH, np.full(3, 5.0), {"xdut.xload.r1": np.full(3, NV)})
+        noise.estimate(FL, a, lf, FH, np.full(3, 5.0), {"xdut.xload.r1": np.full(3, NV)}, rf=rf)
     a0 = a.copy()
     a0[7] = 0
     with pytest.raises(MeasureError, match="zero"):
-        noise.estimate(FL, a0, lf, FH, np.full(3, 5.0), hf)
+        noise.estimate(FL, a0, lf, FH, np.full(3, 5.0), hf, rf=rf)
     with pytest.raises(MeasureError):
-        noise.estimate(FL[:-1], a, lf, FH, np.full(3, 5.0), hf)
+        noise.estimate(FL[:-1], a, lf, FH, np.full(3, 5.0), hf, rf=rf)
 
 
 def test_rms_sq():
@@ -202,6 +332,10 @@ def test_rms_sq():
     ("onoise_r.xdut.xload.xr1.rhead", "xdut.xload.xr1"),
     ("onoise_r.xb.rdrp", "xb.rdrp"),
     ("onoise_rload", "rload"),
+    # the extracted core: a renumbered kit fet, and a kit resistor unit with its inner x0
+    ("onoise.m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8", "xdut.xcore.x13"),
+    ("onoise_r.xdut.xcore.x87.x0.rbody", "xdut.xcore.x87.x0"),
+    ("onoise_r.xdut.xcore.x87.x0.rhead", "xdut.xcore.x87.x0"),
 ])
 def test_device_name(vec, dev):
     assert noise.device_name(vec) == dev
@@ -395,3 +529,118 @@ def test_no_100khz_point(tmp_path, monkeypatch, capsys):
     density_file(tmp_path / "nh_s1.dat", f2, HF)
     at_run(monkeypatch, tmp_path)
     run_fails(noise, capsys, "100000 Hz")
+
+
+# ------------------------------------------------------------------ the run's netlist
+
+def test_flat_extracted_shape_gives_the_same_estimate(tmp_path, monkeypatch, capsys):
+    # the schematic run's densities spread over fingers and units of the flat shape:
+    # every figure but the top-contributor shares is the same
+    at_run(monkeypatch, build_flat(tmp_path))
+    noise.run()
+    out = capsys.readouterr().out
+    f = figures(out)
+    for s in A_IF:
+        want = vn_expected(A_IF[s], A_HF[s])[0]
+        assert f[f"vn_{s}_uvrms"] == pytest.approx(want * 1e6, rel=1e-5)
+    vn, bb, fold, sw = vn_expected(-8.0, -7.0)
+    assert f["vn_uvrms"] == pytest.approx(vn * 1e6, rel=1e-5)
+    assert f["vn_folded_uvrms"] == pytest.approx(fold * 1e6, rel=1e-5)
+    assert f["vn_switch_uvrms"] == pytest.approx(sw * 1e6, rel=1e-5)
+    assert f["vn_baseband_uvrms"] == pytest.approx(bb * 1e6, rel=1e-5)
+    assert "rkz_core flat, 25 devices, 8 gm-stage, 8 top switches" in out
+    assert "bodies with thermal noise: 3 (shorted dummies of the core left out: 2)" in out
+    # the largest single contributors: the board's drive resistor, then a pair finger
+    # (0.36 of GM's power), folded
+    assert "# top1: xb.rdrp (RF side, folded)" in out
+    assert "# top2: xdut.xcore.x0 (RF side, folded)" in out
+    gm = HF[GM] / 7 * math.pi / 2 * math.sqrt(BAND) * NV * 1e6
+    assert f"gm stage, all 8 devices (RF side, folded): {gm:.3g} uVrms" in out
+
+
+def test_schematic_shape_names_its_classes(base, monkeypatch, capsys):
+    at_run(monkeypatch, base)
+    noise.run()
+    out = capsys.readouterr().out
+    assert "rkz_core hierarchical, 19 devices, 5 gm-stage, 4 top switches" in out
+
+
+def test_flat_shape_without_the_netlist_classes(tmp_path, monkeypatch, capsys):
+    # the old prefix rule would find no gm-stage device here; so would a cells.spice
+    # that is the schematic: its devices are not the run's
+    at_run(monkeypatch, build_flat(tmp_path, cells=CELLS_SCHEMATIC))
+    run_fails(noise, capsys, "xdut.xcore.x", "no device of rkz_core")
+
+
+def test_flat_top_finger_missing_from_a_crossing(tmp_path, monkeypatch, capsys):
+    build_flat(tmp_path)
+    tot = flat(dict(LF, **{t: tent(V_SWEEP[4]) for t in TOPS}))
+    del tot[FLAT_TOPS[3]]
+    density_file(tmp_path / "nx_4.dat", FL, tot, poly=False)
+    at_run(monkeypatch, tmp_path)
+    run_fails(noise, capsys, "crossing 4", "7 top-layer switches", "has 8", "xdut.xcore.x23")
+
+
+def test_flat_r_deg_unit_counts_on_the_rf_side(tmp_path, monkeypatch, capsys):
+    # x5's body carries 0.08 of GM's power; as a baseband source it would add its
+    # frozen density / G instead: the folded figure must hold it
+    at_run(monkeypatch, build_flat(tmp_path))
+    f = run_ok(noise, capsys)
+    without = math.sqrt(1 - 0.08) * HF[GM]
+    fold_without = math.hypot(without, HF[RDRP]) / 7 * math.pi / 2 * math.sqrt(BAND) * NV
+    assert f["vn_folded_uvrms"] > 1.01 * fold_without * 1e6
+
+
+def test_flat_silent_resistor_unit_that_is_no_dummy(tmp_path, monkeypatch, capsys):
+    # x5 has its ends on sn and an inner net: its body must make noise
+    build_flat(tmp_path)
+    name = "onoise_r.xdut.xcore.x5.x0.rbody"
+    body = np.full(FL.size, flat(LF)[name] * NV)
+    body[2] = 0.0
+    density_file(tmp_path / "nl_s1.dat", FL, flat(LF), **{name + "_thermal": body})
+    at_run(monkeypatch, tmp_path)
+    run_fails(noise, capsys, "xdut.xcore.x5.x0.rbody_thermal makes no thermal noise")
+
+
+def test_flat_only_dummy_bodies(tmp_path, monkeypatch, capsys):
+    # every body but the shorted dummies' dropped: none left to check
+    build_flat(tmp_path)
+    tot = {k: v for k, v in flat(LF).items() if ".rbody" not in k and ".rhead" not in k}
+    tot.update({k: 0.0 for k in FLAT_DUMMY_BODIES})
+    density_file(tmp_path / "nl_s0.dat", FL, tot)
+    at_run(monkeypatch, tmp_path)
+    run_fails(noise, capsys, "no res_high_po body")
+
+
+@pytest.mark.parametrize("fault, why", [
+    ("missing", "cells.spice"),
+    ("empty", "no subckt rkz_core"),
+    ("no core", "no subckt rkz_core"),
+    ("cut short", "no .ends"),
+    ("binary", "cannot read"),
+    ("garbled line", "unparsed line"),
+    ("too few top", "2 top switches"),
+    ("no gm stage", "no gm stage"),
+])
+def test_cells_spice_that_cannot_be_classed(tmp_path, monkeypatch, capsys, fault, why):
+    build_flat(tmp_path)
+    p = tmp_path / "cells.spice"
+    if fault == "missing":
+        p.unlink()
+    elif fault == "empty":
+        p.write_text("")
+    elif fault == "no core":                     # the cells before the core was supplied
+        p.write_text(CELLS_SCHEMATIC.replace("rkz_core", "rkz_other"))
+    elif fault == "cut short":
+        p.write_text(CELLS_FLAT[:CELLS_FLAT.index("X20 ")])
+    elif fault == "binary":
+        p.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe\x00\x00" * 8)
+    elif fault == "garbled line":
+        p.write_text(CELLS_FLAT.replace("X22 OP", "#22 OP"))
+    elif fault == "too few top":
+        drop = ("X21 ", "X22 ", "X23 ", "X25 ", "X26 ", "X27 ", "+")
+        p.write_text("\n".join(ln for ln in CELLS_FLAT.splitlines() if not ln.startswith(drop)))
+    elif fault == "no gm stage":
+        p.write_text(CELLS_FLAT.replace(" sp ", " sq ").replace(" sn ", " sm "))
+    at_run(monkeypatch, tmp_path)
+    run_fails(noise, capsys, why)

@@ -1,9 +1,11 @@
 # rakzdemod design notes
 
-Each design failure met while building the first-cut channel: what was seen, its
-cause and the fix. Figures are from the schematic (ngspice 45 through
-`signoff sim signoff/rakzdemod.toml BENCH --corner C`, December 2026) unless a
-note says otherwise; none is from a model or an extracted layout yet.
+Each design failure met while building the channel: what was seen, its cause and
+the fix. Figures are from ngspice 45 through `signoff sim CONFIG BENCH --corner C`
+(December 2026). Up to "Corners, mismatch, crossings and the drawn core" they are
+from the schematic of the first cut; in that section each figure says whether it
+is from the schematic (`--schematic`, or before the core was drawn) or from the
+channel with the drawn core extracted ("extracted"). None is from a model.
 
 ## Departures from the plan
 
@@ -119,3 +121,134 @@ note says otherwise; none is from a model or an extracted layout yet.
   transitions (about 40 %), then the followers and the gm pair's folded
   flicker; the plan expected the bleeds to dominate. Estimate from frozen-LO
   .noise runs, schematic.
+
+## Corners, mismatch, crossings and the drawn core
+
+Runs named `crossings` use `crossings/crossings.toml` (the channel's configuration
+plus the crossing corners: `sslow_162_m10` is slow transistors with low res and cap
+at 1.62 V and -10 C, `ffhigh_*_70` fast transistors with high res and cap at 70 C;
+see `docs/crossings.md`).
+
+12. **p1db at a passives crossing (design review R17).** With slow transistors and
+    low res and cap (1.62 V, -10 C) the channel compressed at 41.15 mV (schematic,
+    first cut): NB follows 1/R, each side carried 40.7 uA, of which R_L takes only
+    (VDD - V_CM)/R_L, so the bleeds carried about 35 uA, and at W/L = 25 (200/8) their
+    V_SDsat came near 0.2 V: the gain fell as OP/ON rose towards VDD - 0.245 V. The
+    same bleeds left 3.6 % of margin at ss (51.8 mV, R14). Fix: the bleeds are
+    pfet_01v8_lvt 600/4 (W/L = 150, 2,400 um^2 each: V_SDsat about 0.1 V at that
+    current); their lower r_o cost about 0.5 dB of gain, made up by R_DEG 3.34 ->
+    2.81 kohm. Attempts, schematic, compression at ss / at `sslow_162_m10`, gain at
+    tt / ss / ff:
+    - bleeds 400/4, R_DEG 3.34 k: 63.8 / 56.0 mV, gain 19.69 / - / 18.82 dB (the gain
+      at `ffhigh_162_70` 18.56 dB, too near the 18 dB limit);
+    - bleeds 400/4, R_DEG 2.58 k (l = 9), R_L 78 k: 57.8 / 48.5 mV, 20.49 / 21.04 /
+      19.42 dB (less degeneration: the resistor corner no longer cancels, the ss
+      gain rises and the swing with it);
+    - bleeds 400/4, R_DEG 2.81 k: 58.6 / 49.6 mV, 20.37 / - / 19.42 dB;
+    - bleeds 600/4, R_DEG 2.81 k (kept): 61.3 / 54.0 mV, 20.28 / 20.69 / 19.35 dB,
+      19.09 dB at `ffhigh_162_70`.
+
+13. **Contact heads of the drawn resistors.** The first extraction of the drawn core
+    gave 19.95 dB at tt against 20.17 dB on the schematic (extracted): R_L is drawn
+    as ten stripes and R_DEG as two matched units, and each unit carries its own
+    contact heads. The kit's model at tt gives R = 230.3 ohm/um * l + 278 ohm for a
+    1.41 um unit (an operating point of single units of l = 11, 2 x 5, 372 and
+    37.2 um), so R_DEG rose by 278 ohm and R_L by 2.5 kohm. Fix: the schematic holds
+    the drawn units (R_L ten stripes of 36.11 um, R_DEG two of 4.9 um, the same
+    resistances as one device of l = 372 and l = 11), so schematic and extraction
+    agree (tt: 20.23 dB extracted).
+
+14. **Block scripts drawing over an old cell.** A rerun of `layout/rkz_gm.tcl` with a
+    new R_DEG length gave an LVS failure "INP and INN shorted": the script reloads the
+    cell it finds in its output folder and draws on top of it. Fix: `make gds`
+    empties build/layout and runs the four scripts in order.
+
+15. **Gilbert-to-channel gain gap has no margin (design review R12): not closed.**
+    The leak bench's check (the Gilbert variant within 1 dB of the channel) holds,
+    but at ff the gap is 0.977 dB (extracted, 20.331 against 19.354 dB) and 0.88 dB
+    at tt (extracted), against the review's target of 0.8 dB. Attempts, all at ff on
+    the schematic with the leak bench (channel / Gilbert gain, gap):
+    - the design after note 12 (bleeds 400/4): 19.415 / 20.396 dB, 0.981 dB;
+    - top layer 224/2 (longer L, less drain-induced barrier lowering): 0.984 dB;
+    - top layer 224/1 and 336/1 (deeper in weak inversion): 0.957 and 0.945 dB;
+    - bottom layer 320/0.5: 0.967 dB; bottom 320/0.5 with top 224/1: 0.943 dB;
+    - VLOT's offset node +/-50 mV (more or less V_DS for the bottom layer when the
+      top crosses): 0.990 and 0.976 dB;
+    - the LO at 0.4 V a pin instead of 0.2 V (a bench change, to find the cause):
+      0.334 dB.
+    Cause: the gap is the top layer's LO transitions. A one-off run on the schematic
+    at ff (a deck that saved the switch currents over 5 LO periods, 0.5 to 0.6 ms;
+    not kept in the project) gave each pair's steering width: 10 to 90 % over +/-0.10 V of
+    gate differential (top) and +/-0.095 V (bottom), n*V_T = 45 mV at 70 C, a weak-
+    inversion pair's limit; the 100 kHz coefficient of the product of the two
+    measured steering functions is 0.72 dB below hard switching, against about
+    0.09 dB for the bottom layer alone at 100 kHz (the Gilbert variant). That leaves
+    a gap of about 0.6 dB from the steering alone; the rest (about 0.35 dB) was not
+    traced. Device size cannot narrow a steering width set by n*V_T; a 50 kHz sine of
+    0.2 V a pin spends about 16 % of its time inside it. What would close it is a
+    steeper LO edge at the gates (a larger LO, or an on-chip LO limiter), a change of
+    the channel's pins or of its blocks that the architecture does not have. The
+    gap is printed by the leak bench (gain_channel_db, gain_gilbert_db) and by the
+    crossings table.
+
+16. **The leak bench under mismatch (design review R11).** Every mismatch sample
+    stopped with "numerical floor ... above 1 uV": the floor was the no-leak run's
+    own DC, that is the sample's static offset. Fix: each leak offset stays the
+    difference against the same sample's no-leak run, and the floor is the bench's
+    repeatability: the no-leak run repeated with another time step (20 ns, largest
+    step 60 ns, against 25 / 75 ns), the difference input-referred, worst of the two
+    modes. At tt (extracted) the floor is 5.2e-5 uV; the static offset of the
+    nominal run 0.05 uV.
+
+17. **The CMFB loop broken at VCMS by Tian's method.** The first cut broke the loop at
+    VCMS with an L/C break, which takes the OTA gate's load off the R_CM divider.
+    The bench now breaks the same wire with a series voltage and a shunt current
+    injection and combines the two (Tian's method: both sides' loading stays), with
+    the Miller caps inside rkz_cmfb connected: 80.3 deg at tt on the first cut's
+    schematic against 80.9 deg with the L/C break; 81.3 deg at tt extracted.
+
+18. **The noise bench under extraction.** The post script sorted noise sources by
+    instance path (xdut.xcore.xgm.*, xdut.xcore.xquad.xmt*), which the extraction
+    renumbers: it found no gm stage and stopped. Fix: it classifies the core's
+    devices by connectivity from the netlist of the run (cells.spice in the run
+    folder): gm stage = any terminal on SP or SN, top switches = gate on LOQP or
+    LOQN and not a dummy (rakz/netclass.py). 3.90 uVrms extracted, 3.91 schematic
+    (tt). Dummy resistors with both ends on one net make no noise and are left out
+    of the poly-resistor noise check.
+
+19. **Start-up at ss (explained, not a failure).** After the 1 us ramp NB rises with
+    the supply to about 0.15 V (the start-up pull-up), at 0.95 us VCMREF jumps to
+    1.5 V, and NB falls back to 0 from about 1.0 to 1.6 us before it rises for good
+    at 1.8 us (2.99 us to 1 %, startup bench at ss, extracted). The start-up device
+    pulls the beta multiplier's PMOS gate line PB down: that loop starts first and
+    overshoots (the PB copy into VCMREF's 310 kohm drives it to 1.5 V), and its PTAT
+    copy XSNB takes its 2 uA from NB before the V_GS/R loop, which is kicked only by
+    the PTAT current into MA, has started: NB's sourcing copy XPNB still carries
+    nothing. Once that loop runs, XPNB's 7.1 uA outweighs XSNB and every level
+    settles by 3 us. The order is fixed by the circuit, not a race: the V_GS/R loop
+    cannot stay dead while the beta multiplier runs. The crossings table shows the
+    start-up at every crossing with the 1 us and the 100 us ramp.
+
+20. **The bleeds' share of each side's current (design review R16).** The
+    specification has the bleeds carry 70 %. `make share` (schematic operating
+    point, excitation off): 74.5 % at tt (21.7 uA of 29.1 uA), 84.2 % at ss and
+    61.7 % at ff. Within 5 points of 70 % at tt. It moves with the supply because
+    the output common mode is ground-referenced (VCMREF 1.16 V at every corner, the
+    centre of the output window at the compression row's corner): R_L carries
+    (VDD - V_CM)/R_L, 4.7 uA at 1.62 V and 10.9 uA at 1.98 V.
+
+21. **Offset shares (design review R7).** `python3 tools/offset_shares.py --work
+    /tmp/shares/run` (`make offset-shares SEED=7` runs the same), schematic, tt,
+    30 samples, seed 7, 2026-12-21: one run a block with every other cell's
+    mismatch set to zero (`mismatch_factor=0` on its .subckt line in a copy of the
+    project), and two controls (everything zeroed: no spread; nothing zeroed: the
+    same 30 samples as the unmodified project). All blocks: sigma 0.497 mV, mean
+    +/- 3 sigma -1.51 to +1.48 mV. Share of the variance (sigma_block^2 /
+    sigma_all^2), and beside it the covariance share that adds up to 100 %:
+    rkz_load (R_L, bleeds, R_CM) 97 % / 88 % (sigma 0.49 mV); the followers
+    16.5 % / 10.8 % (0.20 mV); the top switch layer 9 % / 1.5 % (0.15 mV); the gm
+    stage 0.1 %; the bottom layer, rkz_cmfb and the bias 0. The variance shares add
+    up to 123 %: with 30 samples the independent blocks' draws happen to be
+    correlated by -0.1 to -0.2 (within chance), and each sigma is known to about
+    +/-26 %. The budget's order holds: the bleeds' DC mismatch dominates; the input
+    pair's and the bottom layer's mismatch leave no DC (commutated to 100 kHz).

@@ -1,9 +1,12 @@
 # rakzdemod review table
 
-The plan's design review found ten faults (R1 to R10). Each row names what in
-this project answers it and the figure or test that shows it closed, or says
-"open" and why. Figures are from the schematic (ngspice 45 via `signoff sim`,
-December 2026); none is from a model or an extracted layout yet.
+The plan's design review found ten faults (R1 to R10), the review of the first
+cut seven more (R11 to R17), and a second reading of the plan one case (S1, at
+the end). Each row names what in this project answers it and the figure or test
+that shows it closed, or says "open" and why. Figures are from ngspice 45 via
+`signoff sim` (December 2026); R1 to R10 from the first cut's schematic, R11 on
+from the channel with the drawn core extracted unless a figure says "schematic".
+None is from a model.
 
 | # | fault in the plan | fix in the project | shown by | state |
 |---|---|---|---|---|
@@ -13,7 +16,20 @@ December 2026); none is from a model or an extracted layout yet.
 | R4 | bias start-up loaded by the pin networks | pin resistors 1 Mohm res_high_po (3,076 squares); every level buffered (OTA + pass device) so the pins' charging current never reaches a replica | bias bench: sag 0.04 to 0.06 % while the pin capacitors charge; startup bench: buffer phase margins 68.4 to 82.6 deg over tt, ss, ff (the bench fails below 55); startup bench with the board: t_start 2.7 to 3.0 us, t_ready 11 to 12.5 ms, 100 us ramp 84 to 95 us | closed |
 | R5 | the model bench was circular | model parameters from block runs, composed in the model's equations | nothing yet: the model, its bench and the row model_agree are not built | open (pending `model`) |
 | R6 | CMFB OTA and bleeds have no headroom at ss | bleeds and OTA mirror in pfet_01v8_lvt at equal current density; OTA pair in nfet_01v8 (low tail) | cmfb bench at ss: least OTA V_DS - V_DSsat 191 mV, output CM error -0.16 mV; compression bench at ss prints the CMFB tail node at the 1 dB point | closed for the OTA; the compression bench prints the tail node, not every OTA device |
-| R7 | the offset budget did not close | bleeds 1,600 um^2 each, top switches 112 um^2, followers 8 um^2, matched halves as separate instances | offset row met: -1.45 to +1.30 mV (mean +/- 3 sigma of 30 samples, seed 7, tt); each source's share from a sensitivity run: not run | open: the per-source shares are not computed yet |
+| R7 | the offset budget did not close | bleeds 1,600 um^2 each (2,400 since R17), top switches 112 um^2, followers 8 um^2, matched halves as separate instances | offset row met: -1.45 to +1.30 mV in the first cut (mean +/- 3 sigma of 30 samples, seed 7, tt); each block's share from runs with one block's mismatch at a time (`tools/offset_shares.py`, schematic, tt, 30 samples, seed 7): rkz_load 97 %, followers 16.5 %, top switch layer 9 %, the rest under 0.2 % (design notes, note 21) | closed |
 | R8 | the ss headroom window did not hold the swing | follower nfet_01v8_lvt, sinks V_DSsat 0.075 V, VCMREF at the window's centre (1.17 V, flat), IF cap 77 pF (residue 5.8 % at ss) | compression bench at ss, at the run nearest the 1 dB point (55 mV): OP/ON 0.862 to 1.477 V, OUTP/OUTN 0.234 to 0.762 V, gm sinks' V_DS >= 0.203 V, bleeds' V_SD >= 0.143 V; p1db 51.8 mV | closed |
 | R9 | CMFB compensation at PG to ground needs hundreds of pF | Miller caps 5 pF from PG to OP and to ON, 1 pF feed-forward caps across R_CM | cmfb_pm 79.8 to 82.0 deg at tt, ss, ff, crossover about 215 kHz, loop gain 64 to 70 dB; the right-half-plane zero is inside the .ac loop gain but not printed on its own | closed |
 | R10 | a floor clamp can pass a missing injection | `benches/leak.py` proves each run's injection at INP (within a factor of 2 of 0.5 pF, the LO pin amplitude and the line impedance) and its 50/150 kHz (200 kHz for the Gilbert) lines at the output before it clamps; the floor is measured in every run | leak at tt: injections 119.0 uV against 120.9 uV expected, floor 1.1e-6 uV; `tests/test_measure.py`: clamped case, missing injection (0 and 1/10), NaN in both argument orders | closed |
+| R11 | the leak bench cannot run under mismatch | `benches/leak.sp` / `leak.py`: each leak offset against the same sample's no-leak run; the floor is the no-leak run repeated at another time step (repeatability), no static offset in it | `tests/test_leak_post.py`: 2 mV / -3 mV static offsets with a 1.2 uV leak measure 40 dB; a 1.5 uV repeatability still fails; `make leak-mc SEED=7`: @LEAKMC@ | closed |
+| R12 | the Gilbert-to-channel gain gap has no margin | eight attempts on the switch layers and their levels (design notes, note 15); cause traced to the top layer's LO transitions at 0.2 V a pin | gap 0.88 dB at tt, 0.977 dB at ff (extracted, leak bench); 0.83 to 0.97 dB at the 1.62 V crossings; the 1 dB check holds everywhere run | open: target 0.8 dB not met (`signoff/pending`, gilbert_gap) |
+| R13 | benches read inside the core by device and inner net | IDP IDN X Y SP SN labelled in the core's top cell and named at rkz_core's level in the schematic; the cmfb bench's held-state check reads the LO pins and those nets (`benches/cmfb.py`); the noise bench classifies the core's devices by connectivity from the run's netlist (`rakz/netclass.py`) | every bench runs with the core extracted (`signoff/rakzdemod.toml` lists rkz_core with its layout); `tests/test_cmfb_post.py` (state not held, wrong sign, source not conducting), `tests/test_netclass.py` | closed |
+| R14 | p1db has 3.6 % of margin | bleeds pfet_01v8_lvt 600/4 (design notes, note 12) | compression at ss: @P1DBSS@ mV (extracted); at the 1.62 V crossings 55.5 to 87.1 mV (`docs/crossings.md`) | closed |
+| R15 | decks repeat whole runs | compression, leak and cmfb as ngspice control loops over what changes, one save list each | the first cut's cells (with the inner nets named at the core's level) through the old and the new decks, schematic: compression at `sslow_162_m10` 41.15 mV both; leak at ff channel / Gilbert gain 19.129 / 20.124 dB and rejection 58.837 dB both; the cmfb deck also changed its method (Tian's, S1): 80.3 deg at tt against 80.9 deg; `tests/test_benchio.py` expands the loops and checks every file the scripts read | closed |
+| R16 | the bleeds' share is not shown | `benches/share.sp`, `make share` (schematic operating point) | 74.5 % at tt, 84.2 % at ss, 61.7 % at ff; README block table; why it moves: design notes, note 20 | closed (within 5 points at tt) |
+| R17 | p1db misses at a passives crossing | bleeds 600/4, R_DEG 2.81 kohm (design notes, note 12); the case is the row p1db_crossings of `crossings/crossings.toml` | 55.5 mV at slow transistors with low res and cap, 1.62 V, -10 C (extracted; 41.2 mV in the first cut) | closed |
+
+## Second reading of the plan
+
+| # | case | in this project | shown by | state |
+|---|---|---|---|---|
+| S1 | breaking the CMFB loop at PG (as the plan's bench table says) also cuts the Miller path through the caps inside rkz_cmfb, so the return ratio crosses where the Miller path dominates and hides the lag of VCMS: a loop with too little margin, or missing feed-forward caps, would pass | the cmfb bench never broke at PG: the first cut broke the VCMS wire (L/C break); it now breaks that wire between rkz_load's divider and the OTA gate by Tian's method with the Miller caps connected, in every frozen LO state (design notes, note 17) | cmfb_pm 81.3 deg at tt (extracted), every corner and crossing above 80 deg | closed: the case held for the plan's text, not for the bench |
