@@ -8,7 +8,8 @@ another time step, input-referred, worst of the two modes; no static offset
 enters it (design review R11). The rejection uses max(|channel offset|, floor)
 only after every run has proved its injection: the LO line at INP - INN within a factor of 2 of the value that
 0.5 pF, the LO pin amplitude and the line impedance give, and its mixing
-products at the output (design review R10). The held LOQ pair of the
+products at the output (design review R10), each line taken over the same
+sample's no-leak run (R11). The held LOQ pair of the
 Gilbert variant must be driven apart by at least 0.35 V and its gain must lie
 within 1 dB of the channel's (R1). Prints rejection_db and diagnostics."""
 
@@ -50,19 +51,31 @@ def load(run):
     return rec
 
 
-def injection(rec, lo_pin, lines, g, floor_rec):
-    """Prove one leak run's injection at INP and at the output; return |V_inj|."""
+def injection(rec, lo_pin, lines, g, floor_rec, floor2_rec):
+    """Prove one leak run's injection at INP and at the output; return |V_inj|,
+    the value expected from 0.5 pF, and the output lines.
+
+    Each line is the leak run's complex DFT less the same sample's no-leak run's
+    (same LO phase, whole periods), so a line that a mismatch sample shows without
+    any leak (its switches' own LO feedthrough) drops out as its static offset does
+    (design review R11). The output lines must stand above 2 % of the gain times the
+    injection and above ten times the bench's repeatability at that frequency (the
+    no-leak run less the same run at another time step)."""
     t, f = rec["t"], rec["f_lo"]
+    tf = floor_rec["t"]
     v_lo = abs(m.dft(t, rec[lo_pin], f, T0, T1))
-    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, T0, T1))
+    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, T0, T1)
+                - m.dft(tf, floor_rec["inp"] - floor_rec["inn"], f, T0, T1))
     m.injection_ok(v_inj, expected_injection(v_lo, f))
     out = []
     for fl in lines:
-        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, T0, T1))
-        a0 = abs(m.dft(floor_rec["t"], floor_rec["outp"] - floor_rec["outn"], fl, T0, T1))
+        base = m.dft(tf, floor_rec["outp"] - floor_rec["outn"], fl, T0, T1)
+        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, T0, T1) - base)
+        a0 = abs(base - m.dft(floor2_rec["t"], floor2_rec["outp"] - floor2_rec["outn"], fl, T0, T1))
         if not (a > 0.02 * g * v_inj and a > 10 * a0):
             raise m.MeasureError(f"leak from {lo_pin}: the {fl / 1e3:g} kHz line at the output "
-                                 f"({a:.3g} V, no-leak run {a0:.3g} V) does not show the injection")
+                                 f"({a:.3g} V over the no-leak run, whose repeatability there is "
+                                 f"{a0:.3g} V) does not show the injection")
         out.append(a)
     return v_inj, expected_injection(v_lo, f), out
 
@@ -90,7 +103,7 @@ def run():
 
     shm = []
     for run, pin in (("s_loi", "loip"), ("s_loq", "loqp")):
-        v_inj, v_exp, lines = injection(r[run], pin, (50e3, 150e3), g_s, r["s_floor"])
+        v_inj, v_exp, lines = injection(r[run], pin, (50e3, 150e3), g_s, r["s_floor"], r["s_floor2"])
         off = (r[run]["dc"] - r["s_floor"]["dc"]) / g_s
         benchio.emit(f"inj_{pin}_uv", v_inj * 1e6)
         benchio.emit(f"inj_{pin}_expected_uv", v_exp * 1e6)
@@ -98,7 +111,7 @@ def run():
         benchio.emit(f"line150_{pin}_uv", lines[1] * 1e6)
         benchio.emit(f"offset_{pin}_uv", off * 1e6)
         shm.append(off)
-    v_inj, v_exp, lines = injection(r["g_loi"], "loip", (200e3,), g_g, r["g_floor"])
+    v_inj, v_exp, lines = injection(r["g_loi"], "loip", (200e3,), g_g, r["g_floor"], r["g_floor2"])
     v_gil = (r["g_loi"]["dc"] - r["g_floor"]["dc"]) / g_g
     benchio.emit("inj_gilbert_uv", v_inj * 1e6)
     benchio.emit("inj_gilbert_expected_uv", v_exp * 1e6)

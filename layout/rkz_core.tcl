@@ -77,26 +77,28 @@ proc at {b n} {
     return [list $px [expr {$py + $y($b)}] [expr {$pb + $y($b)}] [expr {$pt + $y($b)}]]
 }
 
-# ---- IDP/IDN: from the gm block's top edge to the quad's bottom corners, in met2
-set ym1 [expr {$H(rkz_gm) + $gap / 2}]
-foreach n {IDP IDN} {
-    lassign [at rkz_gm $n]   gx gy gb gt
-    lassign [at rkz_quad $n] qx qy qb qt
-    R m2 [expr {$gx - $ww/2}] $gb [expr {$gx + $ww/2}] [expr {$ym1 + $ww/2}]
-    R m2 $gx [expr {$ym1 - $ww/2}] $qx [expr {$ym1 + $ww/2}]
-    R m2 [expr {$qx - $ww/2}] [expr {$ym1 - $ww/2}] [expr {$qx + $ww/2}] $qt
-    L $n m2 [expr {($gx + $qx) / 2}] $ym1
+# a met2 wire from the port n of the lower block up to the gap's middle (ym),
+# across, and up to the port n of the upper block; returns the middle point
+proc wire {n lower upper ym} {
+    global ww
+    lassign [at $lower $n] ax ay ab at
+    lassign [at $upper $n] bx by bb bt
+    R m2 [expr {$ax - $ww/2}] $ab [expr {$ax + $ww/2}] [expr {$ym + $ww/2}]
+    R m2 $ax [expr {$ym - $ww/2}] $bx [expr {$ym + $ww/2}]
+    R m2 [expr {$bx - $ww/2}] [expr {$ym - $ww/2}] [expr {$bx + $ww/2}] $bt
+    return [list [expr {($ax + $bx) / 2}] $ym]
 }
 
-# ---- OP/ON: from the quad's top corners to the load's bottom edge, in met2
+# ---- IDP/IDN: from the gm block's top edge to the quad's bottom corners
+set ym1 [expr {$H(rkz_gm) + $gap / 2}]
+foreach n {IDP IDN} {
+    L $n m2 {*}[wire $n rkz_gm rkz_quad $ym1]
+}
+
+# ---- OP/ON: from the quad's top corners to the load's bottom edge
 set ym2 [expr {$y(rkz_quad) + $H(rkz_quad) + $gap / 2}]
 foreach n {OP ON} {
-    lassign [at rkz_quad $n] qx qy qb qt
-    lassign [at rkz_load $n] lx ly lb lt
-    R m2 [expr {$qx - $ww/2}] $qb [expr {$qx + $ww/2}] [expr {$ym2 + $ww/2}]
-    R m2 $qx [expr {$ym2 - $ww/2}] $lx [expr {$ym2 + $ww/2}]
-    R m2 [expr {$lx - $ww/2}] [expr {$ym2 - $ww/2}] [expr {$lx + $ww/2}] $lt
-    set mid($n) [list [expr {($qx + $lx) / 2}] $ym2]
+    set mid($n) [wire $n rkz_quad rkz_load $ym2]
 }
 # the output ports on the middle of each wire (the quad's polarity makes OP the
 # side that rises for a positive in-phase input)

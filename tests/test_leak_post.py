@@ -41,14 +41,22 @@ def injected(f):
     return A_LO * abs(z_line / (z_line + z_leak))
 
 
+def over_floor(a_uv):
+    """|a at 60 deg - 1 uV at 45 deg| (uV): a leak run's line over its no-leak run's."""
+    return abs(a_uv * np.exp(1j * np.pi / 3) - np.exp(1j * np.pi / 4))
+
+
 def leak_rec(run, static=None, rep=None, off=None, inj=1.0, lines=None, gain=None, held=0.4,
-             **over):
+             feed=0.0, **over):
     """One run's record. static: the mode's static offset (input-referred, V), in
     every run of the mode; rep: a floor2 run's DC less its floor run's (V,
     input-referred); off: this run's leak offset on top of the static one (V,
     input-referred); inj: the INP line as a share of
     injected(); lines: output line amplitudes (V); gain: the mode's gain (V/V);
-    held: the Gilbert variant's LOQ pair differential (V)."""
+    held: the Gilbert variant's LOQ pair differential (V); feed: a line of this
+    amplitude (V, at 30 deg) at each of the mode's output frequencies and at the LO
+    frequency at INP, as a mismatch sample's own LO feedthrough puts there in every
+    run, leak or not."""
     mode = run[0]
     f_lo = 50e3 if mode == "s" else 100e3
     g = gain if gain is not None else (G_S if mode == "s" else G_G)
@@ -78,6 +86,10 @@ def leak_rec(run, static=None, rep=None, off=None, inj=1.0, lines=None, gain=Non
             lines = (300e-6, 100e-6) if mode == "s" else (500e-6,)
         for a, f in zip(lines, ((50e3, 150e3) if mode == "s" else (200e3,))):
             vout += tone(t, a, f, 60)
+    if feed and not run.endswith("gain"):          # the gain runs' lines are not read
+        for f in ((50e3, 150e3) if mode == "s" else (200e3,)):
+            vout += tone(t, feed, f, 30)
+        vin += tone(t, feed / 100, f_lo, 30)
     if mode == "s":
         rec = channel(t, vin, vout)
     else:
@@ -134,9 +146,10 @@ def test_rejection_40db(base, monkeypatch, capsys, fast_load):
     for pin, fl in (("loip", 50e3), ("loqp", 50e3), ("gilbert", 100e3)):
         assert f[f"inj_{pin}_uv"] == pytest.approx(injected(fl) * 1e6, rel=2e-3)
         assert f[f"inj_{pin}_expected_uv"] == pytest.approx(injected(fl) * 1e6, rel=2e-3)
-    assert f["line50_loip_uv"] == pytest.approx(300, rel=2e-3)
-    assert f["line150_loqp_uv"] == pytest.approx(100, rel=2e-3)
-    assert f["line200_gilbert_uv"] == pytest.approx(500, rel=2e-3)
+    # each line over the no-leak run's own line (1 uV at 45 deg against the leak's at 60)
+    assert f["line50_loip_uv"] == pytest.approx(over_floor(300), rel=2e-3)
+    assert f["line150_loqp_uv"] == pytest.approx(over_floor(100), rel=2e-3)
+    assert f["line200_gilbert_uv"] == pytest.approx(over_floor(500), rel=2e-3)
     assert list(f)[-1] == "rejection_db"
 
 
@@ -249,6 +262,18 @@ def test_channel_that_does_not_mix(base, tmp_path, monkeypatch, capsys, fast_loa
     variant(base, tmp_path, s_gain=dict(gain=0.5))
     at_run(monkeypatch, tmp_path)
     run_fails(leak, capsys, "does not mix")
+
+
+def test_feedthrough_in_every_run_drops_out(base, tmp_path, monkeypatch, capsys, fast_load):
+    # design review R11: a mismatch sample's own 2 mV LO-rate lines at the output (and
+    # 20 uV at INP) in every run of both modes, larger than the leak's 300 uV: the
+    # lines over the no-leak run still prove the injection and measure as before
+    variant(base, tmp_path, **{r: dict(feed=2e-3) for r in FILES})
+    at_run(monkeypatch, tmp_path)
+    f = run_ok(leak, capsys)
+    assert f["line50_loip_uv"] == pytest.approx(over_floor(300), rel=2e-3)
+    assert f["inj_loip_uv"] == pytest.approx(injected(50e3) * 1e6, rel=2e-3)
+    assert f["rejection_db"] == pytest.approx(40.0, abs=0.01)
 
 
 def test_floor_too_high(base, tmp_path, monkeypatch, capsys, fast_load):

@@ -9,105 +9,18 @@ import pytest
 from rakz import netclass
 from rakz.measure import MeasureError
 
+CASES = Path(__file__).resolve().parent / "cases"   # the netlists these tests read
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # the schematic shape: rkz_core over rkz_gm, rkz_quad, rkz_load, with another cell of
 # the channel (not in the core, holding kinds of element the core has not) before it;
 # names in mixed case, a continued line, inline comments, parameters
-HIER = """* The cells of bench noise
-* rkz_bias (not in the core)
-.subckt rkz_bias VDD VSS NB
-Vref r0 VSS 0.5
-XN1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1
-.ends rkz_bias
-
-* rkz_core
-.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
-xgm   INP INN IDP IDN NB VSS SP SN           rkz_gm
-XQuad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y rkz_quad
-xload VDD OP ON PG VCMS                      rkz_load
-.ends rkz_core
-
-.subckt rkz_gm INP INN IDP IDN NB VSS SP SN
-.param lsink=1
-XM1  IDP INP SP  VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ; a pair half
-XM2  IDN INN SN  VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5
-XRD  SP  SN  VSS sky130_fd_pr__res_high_po_1p41 l=13
-XM3  SP  NB  T3 VSS sky130_fd_pr__nfet_01v8 w=15 l={lsink}
-XM3C T3  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=15 l={lsink * 1}
-XM4  SN  NB  VSS VSS
-+ sky130_fd_pr__nfet_01v8 w = 15 l=1
-.ends rkz_gm
-
-.subckt rkz_quad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y
-XMB1 X   LOIP IDP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XMB2 Y   LOIN IDP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XMB3 Y   LOIP IDN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XMB4 X   LOIN IDN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XMT1 ON  LOQP X   VSS sky130_fd_pr__nfet_01v8 w=28 l=1
-XMT2 OP  LOQN X   VSS sky130_fd_pr__nfet_01v8 w=28 l=1
-XMT3 OP  LOQP Y   VSS sky130_fd_pr__nfet_01v8 w=28 l=1
-XMT4 ON  LOQN Y   VSS sky130_fd_pr__nfet_01v8 w=28 l=1  $ the top layer
-.ends rkz_quad
-
-.subckt rkz_load VDD OP ON PG VCMS
-XRLP VDD OP  VDD sky130_fd_pr__res_high_po_1p41 l=372
-XRLN VDD ON  VDD sky130_fd_pr__res_high_po_1p41 l=372
-XMBP OP  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8
-XMBN ON  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8
-XCFP OP  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-XCFN ON  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-.ends rkz_load
-"""
+HIER = (CASES / "netclass_hier.spice").read_text()
 
 # the flat shape of the same core: renumbered, fingers and units, dummies (an nfet
 # with its gate on LOQP among them), lower-case inner nets, parasitic capacitors
-FLAT = """* The cells of bench noise
-* rkz_core, extracted by Magic
-.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
-X0 sp INP idp VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
-X1 idp INP sp VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
-X2 sn INN idn VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
-X3 idn INN sn VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
-X4 sp net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X5 sn net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X6 net_t3 NB sp VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1
-X7 VSS NB net_t3 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1
-X8 sn NB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1
-X9 VSS NB sn VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1
-X10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1
-X11 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X12 x LOIP idp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X13 idp LOIP x VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X14 y LOIN idp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X15 y LOIP idn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X16 x LOIN idn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X17 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X20 ON LOQP x VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X21 x LOQP ON VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X22 OP LOQN x VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X23 x LOQN OP VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X24 OP LOQP y VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X25 y LOQP OP VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X26 ON LOQN y VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29
-+ as=4.06 ps=28.58 w=14 l=1
-X27 y LOQN ON VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X28 VSS LOQP VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1
-X30 net_a OP VDD sky130_fd_pr__res_high_po_1p41 l=37.2
-X31 VDD net_a VDD sky130_fd_pr__res_high_po_1p41 l=37.2
-X32 net_b ON VDD sky130_fd_pr__res_high_po_1p41 l=37.2
-X33 VDD net_b VDD sky130_fd_pr__res_high_po_1p41 l=37.2
-X34 VDD VDD VDD sky130_fd_pr__res_high_po_1p41 l=37.2
-X35 OP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8
-X36 VDD PG ON VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8
-X37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8
-X38 OP VCMS sky130_fd_pr__cap_mim_m3_1 l=25 w=20
-X39 ON VCMS sky130_fd_pr__cap_mim_m3_1 l=25 w=20
-C0 sp VSS 1.21f
-C1 OP ON 0.52f
-C2 x VSS 3.3f
-.ends rkz_core
-"""
+FLAT = (CASES / "netclass_flat.spice").read_text()
 
 HIER_GM = {f"xdut.xcore.xgm.{n}" for n in ("xm1", "xm2", "xrd", "xm3", "xm4")}
 HIER_TOP = {f"xdut.xcore.xquad.xmt{i}" for i in range(1, 5)}

@@ -18,12 +18,15 @@ capacitors) for a run whose device names follow it (build_flat).
 
 import math
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benchrec import LEVELS, at_run, figures, load_script, run_fails, run_ok, write_wrdata
 from rakz.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"   # the netlists these tests read
 
 noise = load_script("noise")
 NV = 1e-9
@@ -64,85 +67,14 @@ BODY_TOTAL = math.hypot(LF[BODY], LF[HEAD])      # one kit resistor: body and he
 
 # the schematic shape of the core, as signoff writes it with --schematic (sizes as in
 # cells/, padded terminals dropped: the reader does not need them)
-CELLS_SCHEMATIC = """* The cells of bench noise
-* rkz_core
-.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
-xgm   INP INN IDP IDN NB VSS SP SN           rkz_gm
-xquad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y rkz_quad
-xload VDD OP ON PG VCMS                      rkz_load
-.ends rkz_core
-
-* rkz_gm
-.subckt rkz_gm INP INN IDP IDN NB VSS SP SN
-XM1  IDP INP SP  VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5
-XM2  IDN INN SN  VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5
-XRD  SP  SN  VSS sky130_fd_pr__res_high_po_1p41 l=13
-XM3  SP  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1
-XM4  SN  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1
-.ends rkz_gm
-
-* rkz_quad
-.subckt rkz_quad IDP IDN LOIP LOIN LOQP LOQN OP ON VSS X Y
-XMB1 X   LOIP IDP VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
-XMB2 Y   LOIN IDP VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
-XMB3 Y   LOIP IDN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
-XMB4 X   LOIN IDN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5
-XMT1 ON  LOQP X   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
-XMT2 OP  LOQN X   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
-XMT3 OP  LOQP Y   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
-XMT4 ON  LOQN Y   VSS sky130_fd_pr__nfet_01v8 w=112 l=1
-.ends rkz_quad
-
-* rkz_load
-.subckt rkz_load VDD OP ON PG VCMS
-XRLP VDD OP  VDD sky130_fd_pr__res_high_po_1p41 l=372
-XRLN VDD ON  VDD sky130_fd_pr__res_high_po_1p41 l=372
-XMBP OP  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=8
-XMBN ON  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=8
-XCFP OP  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-XCFN ON  VCMS sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-.ends rkz_load
-"""
+CELLS_SCHEMATIC = (CASES / "noise_cells_hier.spice").read_text()
 
 # the flat extracted shape: the gm stage as two pair fingers, two series R_DEG units
 # and one sink finger on the SP side (the SN side's devices make no noise in these
 # runs), the top layer as two fingers a switch (drain and source either way round),
 # dummies (one with its gate on LOQP), a bottom-layer finger, loads, parasitic
 # capacitors and a continued line
-CELLS_FLAT = """* The cells of bench noise
-* rkz_core, extracted by Magic
-.subckt rkz_core VDD VSS INP INN LOIP LOIN LOQP LOQN OP ON PG VCMS NB
-X0 sp INP idp VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
-X1 idp INP sp VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
-X2 sn INN idn VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=0.87 ps=6.29 w=6 l=0.5
-X3 idn INN sn VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.29 as=1.74 ps=12.58 w=6 l=0.5
-X4 sp net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X5 sn net_n1_65_11_135 VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X6 VSS NB sp VSS sky130_fd_pr__nfet_01v8 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 w=7.5 l=1
-X7 sn NB VSS VSS sky130_fd_pr__nfet_01v8 ad=1.0875 pd=7.79 as=1.0875 ps=7.79 w=7.5 l=1
-X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=2.175 pd=15.58 as=0 ps=0 w=7.5 l=1
-X9 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=6.5
-X10 x LOIP idp VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
-X20 ON LOQP x VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=4.06 ps=28.58 w=14 l=1
-X21 x LOQP ON VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
-X22 OP LOQN x VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=4.06 ps=28.58 w=14 l=1
-X23 x LOQN OP VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
-X24 OP LOQP y VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14 l=1
-X25 y LOQP OP VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=2.03 ps=14.29 w=14 l=1
-X26 ON LOQN y VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29 as=2.03 ps=14.29 w=14 l=1
-X27 y LOQN ON VSS sky130_fd_pr__nfet_01v8 ad=2.03 pd=14.29
-+ as=4.06 ps=28.58 w=14 l=1
-X28 VSS LOQP VSS VSS sky130_fd_pr__nfet_01v8 ad=4.06 pd=28.58 as=0 ps=0 w=14 l=1
-X30 net_n31_3_122_765 OP VDD sky130_fd_pr__res_high_po_0p35 l=26.32
-X31 VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=26.32
-X32 OP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=7.25 pd=50.29 as=14.5 ps=100.58 w=50 l=8
-X33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=14.5 pd=100.58 as=0 ps=0 w=50 l=8
-X34 ON VCMS sky130_fd_pr__cap_mim_m3_1 l=25 w=20
-C0 sp VSS 1.21f
-C1 OP ON 0.52f
-C2 x VSS 3.3f
-.ends rkz_core
-"""
+CELLS_FLAT = (CASES / "noise_cells_flat.spice").read_text()
 FLAT_GM = [f"xdut.xcore.x{i}" for i in (0, 1, 2, 3, 4, 5, 6, 7)]
 FLAT_TOP = [f"xdut.xcore.x{i}" for i in range(20, 28)]
 # the schematic run's GM density split in power over flat devices (names as ngspice

@@ -198,7 +198,15 @@ see `docs/crossings.md`).
     repeatability: the no-leak run repeated with another time step (20 ns, largest
     step 60 ns, against 25 / 75 ns), the difference input-referred, worst of the two
     modes. At tt (extracted) the floor is 5.2e-5 uV; the static offset of the
-    nominal run 0.05 uV.
+    nominal run 0.05 uV. The first `make leak-mc SEED=7` then stopped every sample
+    at the injection proof: "the 50 kHz line at the output (0.000963 V, no-leak run
+    0.00131 V) does not show the injection". A mismatch sample's switches put their
+    own LO-rate lines at the output in every run (1.3 mV at 50 kHz in sample 70001),
+    leak or not, and the proof compared magnitudes. Fix: each line (at INP and at the
+    output) is the leak run's complex DFT less the same sample's no-leak run's, and
+    must stand above ten times the repeatability at that frequency (the no-leak run
+    less its other-time-step copy). Sample 70001, read again with the fix: lines
+    342 / 117 uV, channel offset -0.55 uV, Gilbert 119.2 uV, rejection 46.8 dB.
 
 17. **The CMFB loop broken at VCMS by Tian's method.** The first cut broke the loop at
     VCMS with an L/C break, which takes the OTA gate's load off the R_CM divider.
