@@ -8,7 +8,7 @@
 # make crossings                                 each block's shortest bench at every crossing
 # make layout / make pex                         draw the core (GDS, PNG) / extract it
 # make gds                                       the core's GDS alone (what CI builds)
-# make test                                      pytest, then signoff run on each configuration
+# make test                                      pytest, the core's GDS, then signoff run on each configuration
 
 CONFIG  := signoff/rakzdemod.toml
 CORNER  ?= tt
@@ -22,35 +22,42 @@ PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 AT      := $(if $(TEMP),--at temp=$(TEMP))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT     := build/bench/$(CORNER)$(if $(TEMP),_$(TEMP))
+GDS     := build/layout/rkz_core.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex model datasheet
 
 # each bench in its own run folder, side by side (JOBS at once)
-bench:
+bench: | $(GDS)
 	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix bench-,$(BENCH))
 
-bench-%:
+# the benches simulate the drawn core: its GDS is drawn first if it is not there
+$(GDS):
+	@$(MAKE) --no-print-directory gds
+
+bench-%: | $(GDS)
 	@signoff sim $(CONFIG) $* --corner $(CORNER) $(AT) --out $(OUT)/$*
 
-leak:
+leak: | $(GDS)
 	signoff sim $(CONFIG) leak --corner $(CORNER) $(AT) --out $(OUT)/leak
 	@$(PYTHON) -m rakz.leaksummary $(OUT)/leak/spec/leak/$(CORNER)/post.log
 
 share:
 	@for c in tt ss ff; do signoff sim $(CONFIG) share --corner $$c --schematic --out build/share/$$c | head -n 1; done
 
-mc:
+mc: | $(GDS)
 	signoff sim $(CONFIG) offset --corner tt --samples 30 --seed $(SEED) --out build/mc/offset
 
 offset-shares:
 	$(PYTHON) tools/offset_shares.py --work build/shares --seed $(SEED) -j 3
 
-leak-mc:
-	signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) --out build/mc/leak
+# the summary runs whatever signoff sim's status: it lists every sample, a sample
+# that gave no rejection with its error, and exits 1 then
+leak-mc: | $(GDS)
+	-signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) --out build/mc/leak
 	@$(PYTHON) -m rakz.leakmc build/mc/leak
 
-crossings:
+crossings: | $(GDS)
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
 
 layout: gds docs/rkz_core.png

@@ -42,31 +42,50 @@ not built yet (`signoff/pending`).
 | `rkz_buf` | nfet_01v8_lvt source follower 8/1, 10 uA sink |
 | `rkz_bias` | beta multiplier (K = 4) with start-up, V_GS/R current, buffered replica levels |
 | `rkz_pinbias` | six 1 Mohm res_high_po pin resistors |
-| `rkz_core` (drawn) | @CORESIZE@ |
+| `rkz_core` (drawn) | rkz_gm, rkz_quad and rkz_load stacked on one axis, 129.6 x 225.5 um (29,209 um^2 by signoff), 2,235 fF of extracted wiring capacitance (`make pex`); DRC zero (KLayout deck and Magic), LVS match; plot: docs/rkz_core.png |
 
 ## Results
 
 Every locked row of `signoff/rakzdemod.limits.toml` and `signoff/core.limits.toml`,
 at the corners it names (tt: 1.8 V, 27 C; ss: 1.62 V, -10 C, high R and C; ff:
 1.98 V, 70 C, low R and C). Every figure is **extracted** (the drawn core's C-only
-extraction in the channel, the other blocks schematic) and comes from @CIRUN@.
+extraction in the channel, the other blocks schematic) and comes from the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/core.toml`, then `signoff/rakzdemod.toml`), 2026-12-22. signoff's own table says "met on the schematic" for the channel's rows because the blocks around the core are schematics; each run's line names those schematic blocks, and rkz_core is not among them.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-@RESULTS@
+| gain | gain.gain_db, dB | 18 to 22 | 20.23 | 20.61 | 19.35 |
+| core_gain (`signoff/core.toml`) | gain.gain_db, dB, the core's own configuration | 18 to 22 | 20.23 | 20.61 | 19.35 |
+| leak | leak.rejection_db, dB | >= 20 | 58.60 | 58.70 | 58.58 |
+| offset | offset.vos_mv, mV, mean +/- 3 sigma of 30 samples | -5 to 5 | -1.95 to +2.01 | (tt only) | (tt only) |
+| p1db | compression.p1db_mv, mV peak differential | >= 50 (ss only) | - | 62.38 | - |
+| idd | gain.idd_ua, uA | <= 180 (tt only) | 131.15 | (128.8, printed) | (134.4, printed) |
+| cmfb_pm | cmfb.pm_deg, deg, worst of three frozen LO states | >= 55 | 81.33 | 82.51 | 80.12 |
+| startup | startup.t_start_us, us | <= 20 | 2.85 | 2.99 | 2.68 |
+| demod_tt | demod.gain_vv, V/V, signed | 7.943 to 12.589 (tt only) | 10.25 | - | - |
+| demod | demod.gain_vv, V/V, signed | 7.943 to 12.589 | 10.25 | 10.72 | 9.25 |
+| model_agree | model.gain_err_db, dB | -0.5 to 0.5 | not built (pending) | not built | not built |
+| leak_stretch (stretch) | leak.rejection_db, dB | >= 30 | 58.60 | 58.70 | 58.58 |
+| noise (stretch) | noise.vn_uvrms, uVrms, estimate | <= 5 | 3.90 | 3.89 | 4.04 |
 
 The stretch rows gate nothing. The self-mixing figure is input-referred by each
 mode's own 1 kHz-IF gain; `make leak` prints both modes' offsets and gains, the
 bench's floor (its repeatability) and the ratio. The Gilbert variant's gain
-stands @GAP@ dB above the channel's at tt / ss / ff: inside the leak bench's 1 dB
+stands 0.88 / 0.81 / 0.98 dB above the channel's at tt / ss / ff: inside the leak bench's 1 dB
 check, not inside the design review's 0.8 dB margin target (`signoff/pending`,
 `docs/design-notes.md` note 15). The noise figure is an estimate from frozen-LO
 `.noise` runs (ngspice has no periodic noise analysis), stated as such by its
 bench. The start-up row carries the bias-level buffers' stability: the startup
-bench fails below 55 deg (@BUFPM@).
+bench fails below 55 deg (the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg at tt, 82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff).
 
 Recorded runs outside CI:
-- `make leak-mc SEED=7` (@LEAKMCDATE@, extracted): @LEAKMC@
+- `make leak-mc SEED=7` (2026-12-22, extracted): the leak bench over 10 mismatch
+  samples at tt. 9 samples measured: rejection 42.4 to 55.8 dB, mean 50.8 dB,
+  mean - 3 sigma 36.5 dB (the channel's self-mixing offset -0.90 to +0.29 uV
+  against the Gilbert variant's 117.8 to 120.3 uV; static offsets up to 1.2 mV
+  drop out). Sample 70009 is a listed miss: the bench's repeatability there was
+  1.48 uV against its 1 uV floor limit, so it refused to measure (design notes,
+  note 16). The nominal run: 58.6 dB. This is the figure to set beside a measured
+  LO-to-RF isolation.
 - `make mc SEED=7`: the offset row's own 30 samples are the sign-off run's.
 - `make offset-shares SEED=7` (2026-12-21, schematic): rkz_load carries 97 % of
   the offset variance, the followers 16.5 %, the top switch layer 9 % (design

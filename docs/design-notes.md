@@ -100,18 +100,18 @@ channel with the drawn core extracted ("extracted"). None is from a model.
     failure). Found by the post-script tests; fix: it reads exactly comp0..comp7
     and names any other `comp*.dat` as an error.
 
-## Known limits of this first cut
+## Known limits
 
-- The Gilbert variant's gain stands 0.91 / 0.86 / 0.99 dB above the channel's at
-  tt / ss / ff (leak bench): inside the design review's 1 dB check, with almost
-  no margin at ff (70 C widens both layers' transitions). The leak bench stops
-  with an error beyond 1 dB. Remedies not tried yet: cascoded outputs (costs
-  the headroom the compression row needs) or a lower R_eff with a larger Gm.
-- p1db is 51.8 mV against 50 mV at ss: 3.6 % of margin.
+- The Gilbert variant's gain stands 0.88 / 0.81 / 0.98 dB above the channel's at
+  tt / ss / ff (extracted, sign-off run): inside the leak bench's 1 dB check,
+  outside the design review's 0.8 dB margin target (note 15).
+- (first cut) p1db was 51.8 mV against 50 mV at ss: 62.4 mV since note 12.
 
-- NB holds its +/-10 % only at the three paired corners: at the crossings it
-  runs 4.08 uA (ss, 70 C) to 6.33 uA (ff, -10 C) (bias bench, run by hand at
-  those conditions). The crossings are on the pending list.
+- NB holds its +/-10 % only at the three paired corners: at the crossings the
+  bias bench reads 3.58 uA (fast transistors, high res, 70 C) to 7.04 uA (slow
+  transistors, low res, -10 C) for the 5 uA unit (`make crossings`, docs/crossings.md).
+  Every row of the channel is still met at each crossing; the supply current reaches
+  175.7 uA at the slow, low-res crossing (the idd row is held at tt only).
 - nfet_01v8 sinks at L = 1 run about 18 % above their ratio at V_DS near 0.9 V
   (the bias buffers' sinks); the channel's own sinks sit at 0.2 to 0.5 V.
 - The input pins settle with the electrode network's 3.8 ms time constant:
@@ -207,6 +207,15 @@ see `docs/crossings.md`).
     must stand above ten times the repeatability at that frequency (the no-leak run
     less its other-time-step copy). Sample 70001, read again with the fix: lines
     342 / 117 uV, channel offset -0.55 uV, Gilbert 119.2 uV, rejection 46.8 dB.
+    `make leak-mc SEED=7` (extracted, 2026-12-22) then measured 9 of 10 samples:
+    rejection 42.4 to 55.8 dB, mean 50.8, mean - 3 sigma 36.5 dB; under mismatch the
+    channel's self-mixing offset is no longer zero (-0.90 to +0.29 uV, against 0.14
+    uV in the nominal run), which sets the figure. Sample 70009 stays a listed miss:
+    its two no-leak runs (25/75 ns and 20/60 ns steps) differ by 1.48 uV
+    input-referred, above the bench's 1 uV floor limit, and the bench refuses to
+    measure it; the other samples' repeatability is 0.0002 to 0.65 uV. Not mended:
+    a finer tolerance for every run would cost the leak bench its CI time at three
+    corners; the limit is kept.
 
 17. **The CMFB loop broken at VCMS by Tian's method.** The first cut broke the loop at
     VCMS with an L/C break, which takes the OTA gate's load off the R_CM divider.
@@ -260,3 +269,14 @@ see `docs/crossings.md`).
     correlated by -0.1 to -0.2 (within chance), and each sigma is known to about
     +/-26 %. The budget's order holds: the bleeds' DC mismatch dominates; the input
     pair's and the bottom layer's mismatch leave no DC (commutated to 100 kHz).
+
+22. **A planted fault that the bench could not measure.** The first circuit fault
+    exchanged the CMFB OTA's inputs. In a copy with it, the common-mode loop is
+    positive, PG latches at VDD and the cmfb bench stops with "pg (pp) = 1.8 is
+    outside [0.3, 1.7]: bias not alive" at every corner; the sign-off run counts a
+    row that gives no value as no catch ("no item of spec:cmfb_pm went from pass to
+    fail"), rightly: the bench fails, but not on its figure. The fault is now a
+    slip that leaves the channel working and moves the figure: the Miller caps
+    written 5 x 5 um instead of 50 x 50 um (0.05 pF, not 5 pF). Run by hand in a
+    copy (extracted): cmfb_pm 33.5 deg at tt, 42.1 deg at ff, crossover 2.1 and
+    1.6 MHz against 215 kHz.

@@ -20,10 +20,10 @@ None is from a model.
 | R8 | the ss headroom window did not hold the swing | follower nfet_01v8_lvt, sinks V_DSsat 0.075 V, VCMREF at the window's centre (1.17 V, flat), IF cap 77 pF (residue 5.8 % at ss) | compression bench at ss, at the run nearest the 1 dB point (55 mV): OP/ON 0.862 to 1.477 V, OUTP/OUTN 0.234 to 0.762 V, gm sinks' V_DS >= 0.203 V, bleeds' V_SD >= 0.143 V; p1db 51.8 mV | closed |
 | R9 | CMFB compensation at PG to ground needs hundreds of pF | Miller caps 5 pF from PG to OP and to ON, 1 pF feed-forward caps across R_CM | cmfb_pm 79.8 to 82.0 deg at tt, ss, ff, crossover about 215 kHz, loop gain 64 to 70 dB; the right-half-plane zero is inside the .ac loop gain but not printed on its own | closed |
 | R10 | a floor clamp can pass a missing injection | `benches/leak.py` proves each run's injection at INP (within a factor of 2 of 0.5 pF, the LO pin amplitude and the line impedance) and its 50/150 kHz (200 kHz for the Gilbert) lines at the output before it clamps; the floor is measured in every run | leak at tt: injections 119.0 uV against 120.9 uV expected, floor 1.1e-6 uV; `tests/test_measure.py`: clamped case, missing injection (0 and 1/10), NaN in both argument orders | closed |
-| R11 | the leak bench cannot run under mismatch | `benches/leak.sp` / `leak.py`: each leak offset against the same sample's no-leak run; the floor is the no-leak run repeated at another time step (repeatability), no static offset in it | `tests/test_leak_post.py`: 2 mV / -3 mV static offsets with a 1.2 uV leak measure 40 dB; a 1.5 uV repeatability still fails; `make leak-mc SEED=7`: @LEAKMC@ | closed |
+| R11 | the leak bench cannot run under mismatch | `benches/leak.sp` / `leak.py`: each leak offset against the same sample's no-leak run; the floor is the no-leak run repeated at another time step (repeatability), no static offset in it | `tests/test_leak_post.py`: 2 mV / -3 mV static offsets with a 1.2 uV leak measure 40 dB; a 1.5 uV repeatability still fails; `make leak-mc SEED=7` (extracted, 2026-12-22): 9 of 10 samples measure, rejection 42.4 to 55.8 dB, mean - 3 sigma 36.5 dB; sample 70009 refused (repeatability 1.48 uV above the 1 uV limit), a listed miss | closed |
 | R12 | the Gilbert-to-channel gain gap has no margin | eight attempts on the switch layers and their levels (design notes, note 15); cause traced to the top layer's LO transitions at 0.2 V a pin | gap 0.88 dB at tt, 0.977 dB at ff (extracted, leak bench); 0.83 to 0.97 dB at the 1.62 V crossings; the 1 dB check holds everywhere run | open: target 0.8 dB not met (`signoff/pending`, gilbert_gap) |
 | R13 | benches read inside the core by device and inner net | IDP IDN X Y SP SN labelled in the core's top cell and named at rkz_core's level in the schematic; the cmfb bench's held-state check reads the LO pins and those nets (`benches/cmfb.py`); the noise bench classifies the core's devices by connectivity from the run's netlist (`rakz/netclass.py`) | every bench runs with the core extracted (`signoff/rakzdemod.toml` lists rkz_core with its layout); `tests/test_cmfb_post.py` (state not held, wrong sign, source not conducting), `tests/test_netclass.py` | closed |
-| R14 | p1db has 3.6 % of margin | bleeds pfet_01v8_lvt 600/4 (design notes, note 12) | compression at ss: @P1DBSS@ mV (extracted); at the 1.62 V crossings 55.5 to 87.1 mV (`docs/crossings.md`) | closed |
+| R14 | p1db has 3.6 % of margin | bleeds pfet_01v8_lvt 600/4 (design notes, note 12) | compression at ss: 62.4 mV (extracted, the sign-off run); at the 1.62 V crossings 55.5 to 87.1 mV (`docs/crossings.md`) | closed |
 | R15 | decks repeat whole runs | compression, leak and cmfb as ngspice control loops over what changes, one save list each | the first cut's cells (with the inner nets named at the core's level) through the old and the new decks, schematic: compression at `sslow_162_m10` 41.15 mV both; leak at ff channel / Gilbert gain 19.129 / 20.124 dB and rejection 58.837 dB both; the cmfb deck also changed its method (Tian's, S1): 80.3 deg at tt against 80.9 deg; `tests/test_benchio.py` expands the loops and checks every file the scripts read | closed |
 | R16 | the bleeds' share is not shown | `benches/share.sp`, `make share` (schematic operating point) | 74.5 % at tt, 84.2 % at ss, 61.7 % at ff; README block table; why it moves: design notes, note 20 | closed (within 5 points at tt) |
 | R17 | p1db misses at a passives crossing | bleeds 600/4, R_DEG 2.81 kohm (design notes, note 12); the case is the row p1db_crossings of `crossings/crossings.toml` | 55.5 mV at slow transistors with low res and cap, 1.62 V, -10 C (extracted; 41.2 mV in the first cut) | closed |
