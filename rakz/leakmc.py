@@ -12,26 +12,19 @@ measured is never dropped from the figures silently.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
+from rakz import runs
+
 COLS = ["rejection_db", "offset_channel_uv", "offset_gilbert_uv", "static_channel_uv",
         "static_gilbert_uv", "gain_channel_db", "gain_gilbert_db", "floor_uv"]
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read(post):
-    """{figure: float} of one post log; raises ValueError on a garbled value."""
-    out = {}
-    for ln in post.read_text(errors="replace").splitlines():
-        m = LINE.match(ln)
-        if m:
-            v = float(m.group(2))
-            if not math.isfinite(v):
-                raise ValueError(f"{m.group(1)} = {m.group(2)}")
-            out[m.group(1)] = v
-    return out
+    """{figure: float} of one post log (rakz.runs.read_figures); raises ValueError
+    on a garbled value."""
+    return runs.read_figures(post.read_text(errors="replace"))
 
 
 def samples(out):

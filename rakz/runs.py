@@ -11,6 +11,7 @@ failed with its reason: nothing is dropped.
 
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -69,6 +70,7 @@ def folder_figures(out, bench, corner):
 def one(config, bench, corner, out, extra=()):
     cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), *extra]
     r = Result(bench, corner, Path(out))
+    shutil.rmtree(out, ignore_errors=True)   # no figure of an earlier run may be read
     p = subprocess.run(cmd, capture_output=True, text=True)
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "signoff.log").write_text(p.stdout + p.stderr)

@@ -60,3 +60,20 @@ def test_plan_low_supply_benches():
     assert ("compression", "a") in p and ("leak", "a") in p
     assert ("compression", "b") not in p and ("gain", "b") in p
     assert len(p) == 5 + 2 + 5
+
+
+def test_a_run_reads_no_figure_of_an_earlier_run(tmp_path, monkeypatch):
+    # a folder left by an earlier run holds a post log; the new run writes nothing
+    # and exits 1: its figures must be empty, not the earlier run's
+    out = tmp_path / "gain-tt"
+    old = out / "spec" / "gain" / "tt"
+    old.mkdir(parents=True)
+    (old / "post.log").write_text("gain_db = 20.2\n")
+
+    class Done:
+        returncode, stdout, stderr = 1, "gain tt: the deck failed\n", ""
+
+    monkeypatch.setattr(runs.subprocess, "run", lambda *a, **k: Done())
+    r = runs.one("cfg.toml", "gain", "tt", out)
+    assert r.figures == {} and not r.ok
+    assert r.error == "gain tt: the deck failed"
