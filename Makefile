@@ -8,7 +8,11 @@
 # make crossings                                 each block's shortest bench at every crossing
 # make layout / make pex                         draw the core (GDS, PNG) / extract it
 # make gds                                       the core's GDS alone (what CI builds)
-# make test                                      pytest, the core's GDS, then signoff run on each configuration
+# make osdi                                      the Verilog-A model compiled (OpenVAF)
+# make model [CORNER=tt]                         the model bench: block runs, parameters, card,
+#                                                the model's gain and time against the transistors'
+# make datasheet [DATASHEET_RUN=build/signoff]   docs/datasheet.md and its plots from a sign-off run
+# make test                                      pytest, the model, the core's GDS, then signoff run on each configuration
 
 CONFIG  := signoff/rakzdemod.toml
 CORNER  ?= tt
@@ -23,19 +27,21 @@ AT      := $(if $(TEMP),--at temp=$(TEMP))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT     := build/bench/$(CORNER)$(if $(TEMP),_$(TEMP))
 GDS     := build/layout/rkz_core.gds
+OSDI    := build/model/rakzdemod.osdi
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex model datasheet
+.PHONY: bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex osdi model datasheet
 
-# each bench in its own run folder, side by side (JOBS at once)
-bench: | $(GDS)
+# each bench in its own run folder, side by side (JOBS at once); every
+# simulation loads the model (the configuration's [spice] osdi)
+bench: | $(GDS) $(OSDI)
 	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix bench-,$(BENCH))
 
 # the benches simulate the drawn core: its GDS is drawn first if it is not there
 $(GDS):
 	@$(MAKE) --no-print-directory gds
 
-bench-%: | $(GDS)
+bench-%: | $(GDS) $(OSDI)
 	@signoff sim $(CONFIG) $* --corner $(CORNER) $(AT) --out $(OUT)/$*
 
 leak: | $(GDS)
@@ -55,7 +61,7 @@ offset-shares:
 # that gave no rejection with its error, and exits 1 then
 leak-mc: | $(GDS)
 	-signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) --out build/mc/leak
-	@$(PYTHON) -m rakz.leakmc build/mc/leak
+	@$(PYTHON) -m rakz.leakmc build/mc/leak --record docs/records/leak_mc.csv
 
 crossings: | $(GDS)
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
@@ -79,7 +85,18 @@ pex: gds
 	signoff extract signoff/core.toml rkz_core
 	@$(PYTHON) layout/wirecap.py build/extracted/rkz_core.spice
 
-test: pytest gds signoff
+osdi $(OSDI): model/rakzdemod.va
+	@mkdir -p build/model
+	openvaf model/rakzdemod.va -o $(OSDI)
+
+# the model bench at one corner; its card is kept as build/model/card_CORNER.sp
+# for the long records (tools/longrec)
+model: $(OSDI) | $(GDS)
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/model/run_$(CORNER)
+	@cp build/model/run_$(CORNER)/spec/model/$(CORNER)/model.card build/model/card_$(CORNER).sp
+	@echo "card: build/model/card_$(CORNER).sp"
+
+test: pytest osdi gds signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -q
@@ -87,5 +104,4 @@ pytest:
 signoff:
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
-model datasheet:
-	@echo "make $@: not built yet"; exit 1
+include tools/datasheet.mk

@@ -280,3 +280,25 @@ see `docs/crossings.md`).
     written 5 x 5 um instead of 50 x 50 um (0.05 pF, not 5 pF). Run by hand in a
     copy (extracted): cmfb_pm 33.5 deg at tt, 42.1 deg at ff, crossover 2.1 and
     1.6 MHz against 215 kHz.
+
+## The Verilog-A model
+
+23. **The quad's efficiency read into a virtual ground.** The first cut of the
+    model bench's eta run held the quad's outputs at VCMREF and read their
+    currents: eta_sw 0.930 at tt, a composed gain of 20.68 dB against the
+    transistors' 20.23 dB, and gain_err_db +0.38 dB (signoff sim model, tt,
+    extracted core, 2026-12-22). Cause: with its outputs held, the quad never sees
+    the IF voltage, so it hides what the top pair loses while it crosses, when its
+    drains see that voltage through the devices' output conductance (the reason the
+    top layer is nfet_01v8, note in rkz_quad.sp). A run by hand with the quad into
+    its own load (rkz_load, rkz_cmfb, rkz_ifcap) gave 0.886. Fix: the eta run drives
+    the quad's own load and reads eta_sw = |V_IF| / ((2/pi) |I_in| |Z_held(1 kHz)|),
+    with Z_held the held runs' REFF || CEFF on the extracted core; gain_err_db became
+    -0.04 dB at tt.
+24. **The followers' load counted twice.** The held run read ABUF on the board's
+    1 Mohm || 2 pF, and the model then put ROUT (5 kohm) in series with the same
+    load: 0.04 dB low. Fix: the held run leaves the followers unloaded (the board's
+    loads sit on nodes of their own there), and the model's ROUT meets the board's
+    load. model_agree: -0.04 / +0.03 dB at ss / ff, +0.0003 dB at tt (signoff sim
+    model at each corner, 2026-12-22).
+
