@@ -302,3 +302,11 @@ see `docs/crossings.md`).
     load. model_agree: -0.04 / +0.03 dB at ss / ff, +0.0003 dB at tt (signoff sim
     model at each corner, 2026-12-22).
 
+25. **The planted fault that moves the model (rdeg_tenth).** R_DEG written and drawn
+    at a tenth of its length (tests/faults/rdeg_tenth.patch; each unit 0.49 um, so
+    about 0.78 kohm with the contact heads against 2.81 kohm). Run by hand in a
+    copy, tt, extracted core (2026-12-22): the gain bench gives 24.05 dB against the
+    row's 22 dB (a miss; the sign-off run's fault entry fails spec:gain), and the
+    model bench prints gm_us 228.6 (147.1 without the fault), vl_mv 141 (272), the
+    model's gain 24.06 dB against the transistors' 24.05 dB: the model follows the
+    slip through its block runs, so model_agree stays met (0.005 dB), as it should.
