@@ -16,8 +16,11 @@ Every analog block is transistors. The core (transconductor, switch quad, loads
 and bleeds) is drawn in Magic from the kit's device generators, passes DRC and
 LVS, and is extracted back into the channel: every figure below comes from the
 channel with the drawn core extracted (C only) and the other blocks as
-schematics with estimated wire loads. The Verilog-A model and the datasheet are
-not built yet (`signoff/pending`).
+schematics with estimated wire loads. A Verilog-A model (`model/rakzdemod.va`,
+compiled with OpenVAF; the LO phases are analog inputs, no events) takes its
+parameters from block runs at each corner and agrees with the extracted channel's
+gain within 0.05 dB; it carries the long records (respiration, linearity, carrier
+and LO sweeps). The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -116,14 +119,22 @@ bench, 30 mismatch samples), `make leak-mc SEED=7` (leak bench, 10 mismatch
 samples at tt, each sample's rejection, the worst and mean - 3 sigma),
 `make offset-shares SEED=7`, `make share`, `make crossings`, `make layout`,
 `make pex` (extraction and the core's wiring capacitance). `make bench` also runs
-`bias`, the bias block's own bench, which no locked row uses. `make model` and
-`make datasheet` exist and stop with "not built yet".
+`bias`, the bias block's own bench, which no locked row uses.
+
+The model: `make osdi` compiles it; `make model [CORNER=tt]` runs the model bench
+(the block runs, the parameters, the card build/model/card_CORNER.sp, the model's
+gain and the transistors' on the gain bench's 2.5 ms record, and the time of each
+in one run). The long records on the model, outside CI: `make respiration`,
+`make linearity`, `make carrier`, `make lo` (each writes its record in
+docs/records/ and its plot in docs/plots/). `make datasheet` writes
+docs/datasheet.md and its plots from a finished sign-off run
+(`DATASHEET_RUN=build/signoff` by default) and those records.
 
 ## Tools
 
-The project needs ngspice 45, Magic, netgen and KLayout (with its Python module,
-`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command of this machine, which draws nothing:
+The project needs ngspice 45, OpenVAF, Magic, netgen and KLayout (with its Python
+module, `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
+matplotlib and pytest, and `signoff`, the sign-off command of this machine, which draws nothing:
 it runs the benches at every corner, checks the drawn core (DRC, LVS, extraction)
 and judges each figure against the locked limits. Its last line is the verdict:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
@@ -139,9 +150,12 @@ fails is on the pending list (`signoff/pending`), which is the channel's state n
   Python post script.
 - `rakz/` measurement code (`measure.py`), the post scripts' shared parts, the
   netlist classifier, and the side-by-side run driver.
-- `crossings/` the crossings configuration and its driver; `tools/` the offset-share run.
+- `model/` the Verilog-A model; `benches/model.py` its bench (block runs, card, agreement).
+- `crossings/` the crossings configuration and its driver; `tools/` the offset-share
+  run, the long records on the model (`tools/longrec/`) and the datasheet generator.
 - `tests/` pytest tests of the measurement code and the post scripts; `tests/faults/`
   the planted faults (patches) that `signoff run` applies to a copy.
 - `signoff/` the configurations, the locked limits (equal copies) and the pending list.
-- `docs/` design notes (each design failure, its cause and fix), the review table,
-  the crossings table and the layout plot.
+- `docs/` the datasheet (generated) and its plots, the records of runs outside CI
+  (`docs/records/`), design notes (each design failure, its cause and fix), the
+  review table, the crossings table and the layout plot.

@@ -6,7 +6,7 @@ the end). Each row names what in this project answers it and the figure or test
 that shows it closed, or says "open" and why. Figures are from ngspice 45 via
 `signoff sim` (December 2026); R1 to R10 from the first cut's schematic, R11 on
 from the channel with the drawn core extracted unless a figure says "schematic".
-None is from a model.
+None is from the model; R5 is the model's own row.
 
 | # | fault in the plan | fix in the project | shown by | state |
 |---|---|---|---|---|
@@ -14,7 +14,7 @@ None is from a model.
 | R2 | the 90 deg LO starts at its peak | every generator starts at its mean (cosine by TD = 3T/4, minus cosine by T/4); 1 nF LO coupling | every channel post script calls `measure.lo_mean_ok` on each running LO pair; `tests/test_measure.py` feeds a decaying offset (5 % of A_LO, both signs) that fails | closed |
 | R3 | demod referred to the excitation, sign unchecked | `benches/demod.py`: signed in-phase step of V(INP) - V(INN) projected on the fundamental of sgn(LOI)*sgn(LOQ) from the same runs' LO pins; quadrature printed; quad wired so a positive in-phase input gives a positive output | `tests/test_measure.py` projections at 0 and +/-50 deg in both signs; demod_tt +10.17 V/V at tt (in-phase step 15.4 uV, quadrature -18.5 uV) | closed |
 | R4 | bias start-up loaded by the pin networks | pin resistors 1 Mohm res_high_po (3,076 squares); every level buffered (OTA + pass device) so the pins' charging current never reaches a replica | bias bench: sag 0.04 to 0.06 % while the pin capacitors charge; startup bench: buffer phase margins 68.4 to 82.6 deg over tt, ss, ff (the bench fails below 55); startup bench with the board: t_start 2.7 to 3.0 us, t_ready 11 to 12.5 ms, 100 us ramp 84 to 95 us | closed |
-| R5 | the model bench was circular | model parameters from block runs, composed in the model's equations | nothing yet: the model, its bench and the row model_agree are not built | open (pending `model`) |
+| R5 | the model bench was circular | `benches/model.py`: GM and its compression from the core held in each switch state with its outputs shorted (extracted core, .dc), REFF and CEFF from a differential current injected at OP/ON (.ac), ABUF and ROUT of the followers (.ac), eta_sw of rkz_quad fed by rkz_gm through ammeters into its own load with the bench's sine LO (schematic); `model/rakzdemod.va` composes them (tanh commutation whose steering width reproduces eta_sw); no parameter comes from the channel's gain | model_agree -0.04 / 0.00 / +0.03 dB at ss / tt / ff (signoff sim model, 2026-12-22); the R_DEG-at-a-tenth fault moves the model's GM from 147 to 229 uS and its gain to 24.06 dB with the transistors (design notes, note 25); `tests/test_model.py`: known GM, REFF, eta and ABUF give the known gain, a missing or garbled block result fails | closed |
 | R6 | CMFB OTA and bleeds have no headroom at ss | bleeds and OTA mirror in pfet_01v8_lvt at equal current density; OTA pair in nfet_01v8 (low tail) | cmfb bench at ss: least OTA V_DS - V_DSsat 191 mV, output CM error -0.16 mV; compression bench at ss prints the CMFB tail node at the 1 dB point | closed for the OTA; the compression bench prints the tail node, not every OTA device |
 | R7 | the offset budget did not close | bleeds 1,600 um^2 each (2,400 since R17), top switches 112 um^2, followers 8 um^2, matched halves as separate instances | offset row met: -1.45 to +1.30 mV in the first cut (mean +/- 3 sigma of 30 samples, seed 7, tt); each block's share from runs with one block's mismatch at a time (`tools/offset_shares.py`, schematic, tt, 30 samples, seed 7): rkz_load 97 %, followers 16.5 %, top switch layer 9 %, the rest under 0.2 % (design notes, note 21) | closed |
 | R8 | the ss headroom window did not hold the swing | follower nfet_01v8_lvt, sinks V_DSsat 0.075 V, VCMREF at the window's centre (1.17 V, flat), IF cap 77 pF (residue 5.8 % at ss) | compression bench at ss, at the run nearest the 1 dB point (55 mV): OP/ON 0.862 to 1.477 V, OUTP/OUTN 0.234 to 0.762 V, gm sinks' V_DS >= 0.203 V, bleeds' V_SD >= 0.143 V; p1db 51.8 mV | closed |
