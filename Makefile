@@ -105,3 +105,4 @@ signoff:
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 include tools/datasheet.mk
+include tools/longrec/longrec.mk

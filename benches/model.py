@@ -8,6 +8,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the drawn core is its extraction):
         its LO held by DC in each of the four switch states:
           .op          output common mode, static offset, supply current, pin levels
           .dc          outputs shorted, differential input swept: GM and VL
+          .dc          outputs free, the same inputs: the outputs' compression VOL, PL
           .ac (input)  input admittance (RPIN, CPIN); static gain, a check of GM*REFF
           .ac (OP/ON)  differential current injected: REFF, CEFF; follower gain ABUF
                        (unloaded: the model puts ROUT in series with the board's load)
@@ -49,6 +50,7 @@ from rakz.measure import MeasureError, dft, load_wrdata  # noqa: E402
 STATES = [("pp", 1, 1), ("pm", 1, -1), ("mp", -1, 1), ("mm", -1, -1)]
 GM_SPAN = 0.005      # V, small-signal fit of the shorted-output sweep
 VL_SPAN = 0.15       # V, compression fit: the whole sweep (p1db is about 60 mV)
+VOL_SPAN = 0.06      # V, open-output sweep: held, the outputs swing about 1.2 V there
 F_R, F_C = 10.0, 10e3  # Hz: resistances at 10 Hz, capacitances at 10 kHz
 F_IF, F_RF, F_LO = 1e3, 101e3, 50e3
 ETA_T0, ETA_T1 = 0.5e-3, 1.5e-3   # one IF period after the gain bench's settling
@@ -206,6 +208,10 @@ foreach k 1 2 3 4
   wrdata held_$st[$k]_dc.dat ish
   destroy $curplot
   alter rsh = 1e12
+  dc vdp -{VOL_SPAN} {VOL_SPAN} 0.0025
+  let vo = v(outp) - v(outn)
+  wrdata held_$st[$k]_dco.dat vo
+  destroy $curplot
   alter vdp ac = 1
   ac dec 10 10 1Meg
   let a_re = real(v(op) - v(on))
@@ -324,11 +330,13 @@ def held_figures(d):
         k_if = int(np.argmin(np.abs(np.log(f / F_IF))))
         abuf = abs((aci["o_re"][k_if] + 1j * aci["o_im"][k_if]) / z[k_if])
         rout = mdl.resistance_at(aco["t"], aco["zo_re"] + 1j * aco["zo_im"], F_R)
+        dco = load_wrdata(d / f"held_{st}_dco.dat", ["vo"])
+        vol, pl = mdl.fit_output_limit(np.interp(dco["t"], dc["t"], dc["ish"]), dco["vo"], reff, abuf)
         # pin: the differential drive puts +vd/2 on INP; its admittance to its
         # level is twice the ratio of its current to vd
         rpin, cpin = mdl.rc_of_admittance(acv["t"], 2 * (acv["ii_re"] + 1j * acv["ii_im"]), F_R, F_RF)
         a0 = acv["a_re"][int(np.argmin(np.abs(np.log(acv["t"] / F_R))))]
-        per.append(dict(state=st, op=op, gm=gm, vl=vl, reff=reff, ceff=ceff, abuf=abuf,
+        per.append(dict(state=st, op=op, gm=gm, vl=vl, vol=vol, pl=pl, reff=reff, ceff=ceff, abuf=abuf,
                         rout=rout, rpin=rpin, cpin=cpin, a0=a0))
     pp = per[0]
     if not pp["gm"] > 0:
@@ -342,7 +350,7 @@ def held_figures(d):
     opm = lambda key: float(np.mean([p["op"][key] for p in per]))  # noqa: E731
     return per, {
         "GM": float(np.mean([abs(p["gm"]) for p in per])),
-        "VL": mean("vl"), "REFF": mean("reff"), "CEFF": mean("ceff"), "ABUF": mean("abuf"),
+        "VL": mean("vl"), "VOL": mean("vol"), "PL": mean("pl"), "REFF": mean("reff"), "CEFF": mean("ceff"), "ABUF": mean("abuf"),
         "VOCM": 0.5 * (opm("voutp") + opm("voutn")), "ROUT": mean("rout"),
         "VOS": opm("voutp") - opm("voutn"), "RPIN": mean("rpin"), "CPIN": mean("cpin"),
         "VINCM": opm("vgm_v"), "VLOBCM": opm("vlob_v"), "VLOTCM": opm("vlot_v"),
@@ -446,6 +454,8 @@ def run(osdi):
     e("vw_mv", p["VW"] * 1e3)
     e("reff_kohm", p["REFF"] * 1e-3)
     e("ceff_pf", p["CEFF"] * 1e12)
+    e("vol_v", p["VOL"])
+    e("pl", p["PL"])
     e("abuf", p["ABUF"])
     e("vocm_v", p["VOCM"])
     e("rout_kohm", p["ROUT"] * 1e-3)

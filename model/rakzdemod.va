@@ -31,6 +31,9 @@ module rakzdemod_va(VDD, VSS, INP, INN, LOIP, LOIN, LOQP, LOQN, OUTP, OUTN);
     // loads with rkz_cmfb and rkz_ifcap (core held, differential current injected, .ac)
     parameter real REFF  = 1.4404e+05 from (0:inf);   // ohm, differential resistance OP-ON
     parameter real CEFF  = 8.0395e-11 from (0:inf);  // F, differential capacitance OP-ON (IF pole)
+    // output swing (core held, outputs free, the same input sweep as GM's)
+    parameter real VOL   = 1.131 from (0:inf);      // V, the outputs' swing limit (at OP - ON)
+    parameter real PL    = 6.625 from [1:inf);      // its sharpness: vif / (1 + |vif/VOL|^PL)^(1/PL)
     // followers (rkz_buf on the board's 2 pF || 1 Mohm, same held run)
     parameter real ABUF  = 0.866 from (0:inf);   // V/V, follower gain
     parameter real VOCM  = 0.5307;                   // V, output common mode (operating point)
@@ -46,7 +49,7 @@ module rakzdemod_va(VDD, VSS, INP, INN, LOIP, LOIN, LOQP, LOQN, OUTP, OUTN);
     // supply (held runs' supply current, mean of the states)
     parameter real IDD   = 1.3011e-04 from [0:inf);   // A, VDD to VSS
 
-    real vd, ilin, s;
+    real vd, ilin, s, vlim;
 
     analog begin
         // pins: each a resistor to its level and a capacitance to VSS
@@ -69,9 +72,13 @@ module rakzdemod_va(VDD, VSS, INP, INN, LOIP, LOIN, LOQP, LOQN, OUTP, OUTN);
         // loads: the commutated current into REFF || CEFF (the IF pole)
         I(vif, VSS) <+ V(vif, VSS) / REFF + CEFF * ddt(V(vif, VSS)) - s * ilin;
 
-        // followers: each output a source ABUF * (its half of vif) behind ROUT
-        I(OUTP, VSS) <+ (V(OUTP, VSS) - (VOCM + 0.5 * (ABUF * V(vif, VSS) + VOS))) / ROUT;
-        I(OUTN, VSS) <+ (V(OUTN, VSS) - (VOCM - 0.5 * (ABUF * V(vif, VSS) + VOS))) / ROUT;
+        // output swing: the loads, bleeds and top switches leave their linear range
+        // as the IF voltage grows (a slow, memoryless limit at the IF)
+        vlim = V(vif, VSS) / pow(1 + pow(abs(V(vif, VSS)) / VOL, PL), 1 / PL);
+
+        // followers: each output a source ABUF * (its half of vlim) behind ROUT
+        I(OUTP, VSS) <+ (V(OUTP, VSS) - (VOCM + 0.5 * (ABUF * vlim + VOS))) / ROUT;
+        I(OUTN, VSS) <+ (V(OUTN, VSS) - (VOCM - 0.5 * (ABUF * vlim + VOS))) / ROUT;
 
         // supply: the channel's quiescent current
         I(VDD, VSS) <+ IDD;

@@ -137,6 +137,60 @@ def fit_compression(vd, i, gm, span, iters=200):
     return vl
 
 
+LIMIT_SHARPNESS = tuple(float(x) for x in np.round(np.geomspace(1.5, 12.0, 22), 3))
+
+
+def limiter(x, vol, pl):
+    """The outputs' swing limit: x / (1 + |x/VOL|^PL)^(1/PL), linear for small x
+    and flat at +/-VOL, the sharper the larger PL (model/rakzdemod.va)."""
+    x = np.asarray(x, float)
+    return x / (1.0 + np.abs(x / vol) ** pl) ** (1.0 / pl)
+
+
+def fit_output_limit(i_sc, v_out, reff, abuf, iters=200):
+    """Output-side compression (VOL in V at the core's outputs, sharpness PL) of
+    v_out = abuf * limiter(reff * i_sc, VOL, PL): the held core's open-output
+    sweep v_out (the followers' differential output) against the short-circuit
+    current i_sc at the same inputs (signed alike). Least squares: for each PL
+    of LIMIT_SHARPNESS, golden-section search in log(VOL) over a twentieth to a
+    thousand times the largest linear swing reff*|i_sc| (a fixed count of
+    steps); the best pair. Raises MeasureError when the sweep shows no
+    compression or is garbled."""
+    reff = _positive(reff, "REFF")
+    abuf = _positive(abuf, "ABUF")
+    i_sc = np.asarray(i_sc, float)
+    v = np.asarray(v_out, float)
+    if i_sc.shape != v.shape or i_sc.ndim != 1 or len(v) < 5 \
+            or not np.all(np.isfinite(i_sc)) or not np.all(np.isfinite(v)):
+        raise MeasureError("output sweep: i_sc and v_out must be finite vectors of one length (5 or more)")
+    x = reff * i_sc
+    span = float(np.max(np.abs(x)))
+    if span <= 0:
+        raise MeasureError("output sweep: no current")
+    best = None
+    g = (math.sqrt(5) - 1) / 2
+    for pl in LIMIT_SHARPNESS:
+        def err(lv):
+            return float(np.sum((abuf * limiter(x, math.exp(lv), pl) - v) ** 2))
+        a, b = math.log(span / 20), math.log(1000 * span)
+        c, d = b - g * (b - a), a + g * (b - a)
+        for _ in range(iters):
+            if err(c) < err(d):
+                b, d = d, c
+                c = b - g * (b - a)
+            else:
+                a, c = c, d
+                d = a + g * (b - a)
+        lv = 0.5 * (a + b)
+        e = err(lv)
+        if best is None or e < best[0]:
+            best = (e, math.exp(lv), pl)
+    _, vol, pl = best
+    if vol > 500 * span:
+        raise MeasureError(f"output sweep to {span:.3g} V of linear swing shows no compression (VOL {vol:.3g} V)")
+    return vol, pl
+
+
 def rc_of_admittance(f, y, f_r, f_c):
     """R (ohm) = 1/Re(y) at the frequency nearest f_r, and C (F) = Im(y)/(2 pi f)
     at the frequency nearest f_c, of an admittance y(f) (complex, siemens)."""
@@ -172,7 +226,7 @@ def resistance_at(f, z, f_r):
 
 
 # The model's parameters, in the order of model/rakzdemod.va, each with its unit.
-PARAMS = [("GM", "S"), ("VL", "V"), ("VW", "V"), ("REFF", "ohm"), ("CEFF", "F"),
+PARAMS = [("GM", "S"), ("VL", "V"), ("VW", "V"), ("REFF", "ohm"), ("CEFF", "F"), ("VOL", "V"), ("PL", ""),
           ("ABUF", "V/V"), ("VOCM", "V"), ("ROUT", "ohm"), ("VOS", "V"), ("RPIN", "ohm"),
           ("CPIN", "F"), ("VINCM", "V"), ("VLOBCM", "V"), ("VLOTCM", "V"), ("IDD", "A")]
 

@@ -159,3 +159,38 @@ def test_gain_err_db_sign():
     assert mdl.gain_err_db(10.0, 20.0) == pytest.approx(-6.0206, abs=1e-4)
     with pytest.raises(MeasureError):
         mdl.gain_err_db(0.0, 10.0)
+
+
+def test_output_limit_fit_known():
+    i = np.linspace(-8e-6, 8e-6, 49)                 # short-circuit current, A
+    reff, abuf = 144e3, 0.866
+    pl = mdl.LIMIT_SHARPNESS[10]
+    v = abuf * mdl.limiter(reff * i, 0.9, pl)
+    vol, p = mdl.fit_output_limit(i, v, reff, abuf)
+    assert vol == pytest.approx(0.9, rel=1e-3) and p == pl
+    # twice the width is found as twice (a factor of 2 is seen), a softer limit as softer
+    v2 = abuf * mdl.limiter(reff * i, 1.8, mdl.LIMIT_SHARPNESS[2])
+    vol2, p2 = mdl.fit_output_limit(i, v2, reff, abuf)
+    assert vol2 == pytest.approx(1.8, rel=1e-3) and p2 == mdl.LIMIT_SHARPNESS[2]
+    # the other switch state: both signs turned, the same limit
+    assert mdl.fit_output_limit(-i, -v, reff, abuf) == (pytest.approx(0.9, rel=1e-3), pl)
+
+
+def test_limiter_shape():
+    assert mdl.limiter(1e-6, 1.0, 4.0) == pytest.approx(1e-6)
+    assert mdl.limiter(100.0, 1.0, 4.0) == pytest.approx(1.0, rel=1e-6)
+    assert mdl.limiter(-100.0, 1.0, 4.0) == pytest.approx(-1.0, rel=1e-6)
+    # at x = VOL the output is VOL / 2^(1/PL)
+    assert mdl.limiter(1.0, 1.0, 2.0) == pytest.approx(2 ** -0.5)
+
+
+def test_output_limit_fit_refuses():
+    i = np.linspace(-8e-6, 8e-6, 49)
+    with pytest.raises(MeasureError, match="no compression"):
+        mdl.fit_output_limit(i, 0.866 * 144e3 * i, 144e3, 0.866)
+    with pytest.raises(MeasureError):
+        mdl.fit_output_limit(i[:3], i[:3], 144e3, 0.866)
+    bad = i.copy()
+    bad[4] = np.nan
+    with pytest.raises(MeasureError):
+        mdl.fit_output_limit(bad, i, 144e3, 0.866)

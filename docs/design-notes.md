@@ -310,3 +310,21 @@ see `docs/crossings.md`).
     model bench prints gm_us 228.6 (147.1 without the fault), vl_mv 141 (272), the
     model's gain 24.06 dB against the transistors' 24.05 dB: the model follows the
     slip through its block runs, so model_agree stays met (0.005 dB), as it should.
+26. **The model's compression taken from the transconductor alone.** The first
+    cards carried only GM's compression (VL 0.27 to 0.29 V, from the held core's
+    shorted-output sweep): the model's 1 dB point at ss was 207 mV against the
+    extracted channel's 62.5 mV (`make linearity`, 2026-12-22). Cause: the channel
+    compresses at its outputs (at ss the held core's open outputs stop at about
+    0.67 V differential after the followers: bleeds and top switches leave their
+    range), not in Gm. A tanh limit at the IF fitted to the held core's open-output
+    sweep gave 50.4 mV (too soft). Fix: the model limits the IF voltage as
+    vif / (1 + |vif/VOL|^PL)^(1/PL), VOL and PL fitted to the held open-output
+    sweep against the shorted one (VOL 0.80 V, PL 4.0 at ss); the model's 1 dB
+    point at ss is 62.6 mV against the transistors' 62.5 mV.
+27. **A start-up residue in the leak bench's window, seen on the model.** The LO
+    pins' 1 nF into 1 Mohm still settles over the bench's 0.5 to 2.5 ms: on the
+    model it leaves about -0.33 mV of DC on the LOI differential, which breaks the
+    commutation's half-period symmetry and gives -0.11 uV of "self-mixing" (falling
+    to 4e-5 uV read over 8.5 to 10.5 ms; tools/longrec, 2026-12-22). It makes the
+    leak figure conservative, not optimistic. Not changed, and not measured on the
+    transistors.
