@@ -36,10 +36,15 @@ def run_case(tmp_path):
     return dst
 
 
-def generate(tmp_path, signoff, recs=RECS):
+def generate(tmp_path, signoff, recs=RECS, readme=None):
     out = tmp_path / "out"
+    if readme is None:
+        readme = tmp_path / "README.md"
+        if not readme.exists():
+            shutil.copy(ROOT / "README.md", readme)
     rc = datasheet.main(["--signoff", str(signoff), "--records", str(recs), "--out", str(out / "datasheet.md"),
-                         "--summary", str(out / "summary.md"), "--plots", str(out / "plots")])
+                         "--summary", str(out / "summary.md"), "--plots", str(out / "plots"),
+                         "--readme", str(readme)])
     return rc, out
 
 
@@ -355,3 +360,25 @@ def test_record_writer_refuses_bad_meta(tmp_path):
                                            ("corner", "tt")], ["a"], [[1]])
     with pytest.raises(records.RecordError):
         records.write(tmp_path / "x.csv", [("command", "c"), ("date", "d"), ("source", "model")], ["a"], [[1]])
+
+
+def test_readme_summary_block_rewritten(tmp_path):
+    so = run_case(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\nopening\n\n{datasheet.README_START}\nold table\n{datasheet.README_END}\n\ntail\n")
+    rc, _ = generate(tmp_path, so, readme=readme)
+    assert rc == 0
+    text = readme.read_text()
+    assert "old table" not in text
+    assert "| gain | 18 to 22 dB | 20.11 | 20.52 | 19.43 |" in text
+    assert text.startswith("# x\n\nopening\n\n") and text.endswith("tail\n")
+
+
+def test_readme_without_markers_fails(tmp_path, capsys):
+    so = run_case(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n\nno markers\n")
+    rc, _ = generate(tmp_path, so, readme=readme)
+    assert rc == 1
+    assert "no summary markers" in capsys.readouterr().err
+
