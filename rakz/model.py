@@ -86,6 +86,22 @@ def width_for_eta(eta, a_i, a_q, iters=200):
     return math.exp(0.5 * (lo + hi))
 
 
+def _golden_min(err, lo, hi, iters):
+    """The x in [lo, hi] that minimises err(x) (unimodal), by golden-section
+    search: a fixed count of steps."""
+    g = (math.sqrt(5) - 1) / 2
+    a, b = lo, hi
+    c, d = b - g * (b - a), a + g * (b - a)
+    for _ in range(iters):
+        if err(c) < err(d):
+            b, d = d, c
+            c = b - g * (b - a)
+        else:
+            a, c = c, d
+            d = a + g * (b - a)
+    return 0.5 * (a + b)
+
+
 def small_signal_slope(x, y, span):
     """Slope dy/dx at x = 0 from a straight-line fit over |x| <= span (at least
     3 points). Raises MeasureError on too few points or a garbled sweep."""
@@ -121,17 +137,7 @@ def fit_compression(vd, i, gm, span, iters=200):
         vl = math.exp(lv)
         return float(np.sum((vl * np.tanh(vd / vl) - y) ** 2))
 
-    a, b = math.log(span / 20), math.log(1000 * span)
-    g = (math.sqrt(5) - 1) / 2
-    c, d = b - g * (b - a), a + g * (b - a)
-    for _ in range(iters):
-        if err(c) < err(d):
-            b, d = d, c
-            c = b - g * (b - a)
-        else:
-            a, c = c, d
-            d = a + g * (b - a)
-    vl = math.exp(0.5 * (a + b))
+    vl = math.exp(_golden_min(err, math.log(span / 20), math.log(1000 * span), iters))
     if vl > 500 * span:
         raise MeasureError(f"compression sweep to +/-{span:g} V shows no compression (VL {vl:.3g} V)")
     return vl
@@ -168,20 +174,10 @@ def fit_output_limit(i_sc, v_out, reff, abuf, iters=200):
     if span <= 0:
         raise MeasureError("output sweep: no current")
     best = None
-    g = (math.sqrt(5) - 1) / 2
     for pl in LIMIT_SHARPNESS:
         def err(lv):
             return float(np.sum((abuf * limiter(x, math.exp(lv), pl) - v) ** 2))
-        a, b = math.log(span / 20), math.log(1000 * span)
-        c, d = b - g * (b - a), a + g * (b - a)
-        for _ in range(iters):
-            if err(c) < err(d):
-                b, d = d, c
-                c = b - g * (b - a)
-            else:
-                a, c = c, d
-                d = a + g * (b - a)
-        lv = 0.5 * (a + b)
+        lv = _golden_min(err, math.log(span / 20), math.log(1000 * span), iters)
         e = err(lv)
         if best is None or e < best[0]:
             best = (e, math.exp(lv), pl)
