@@ -6,12 +6,14 @@
 #   make carrier         gain against carrier frequency, 80 to 310 kHz (tt card)
 #   make lo              gain against LO amplitude, rejection against LO second harmonic (tt card)
 #   make longrec         all four, one after another
-# The card is build/model/card_<corner>.sp (make model CORNER=...); a missing card fails.
-# CARD=path names another, CARD=defaults runs the model's own defaults (the record says so).
+# The card is build/model/card_<corner>.sp, made by `make model CORNER=...` when it is not
+# there; CARD=path names another, CARD=defaults runs the model's own defaults (the record
+# says so).
 # Each runs at most two ngspice runs at once.
 
 LONGREC    := $(PYTHON) tools/longrec/longrec.py
 LR_CARD     = $(if $(CARD),--card $(CARD))
+LR_NEED     = $(if $(CARD),,build/model/card_$(1).sp)
 LR_LIN_OUT := build/longrec/lin_ss
 LR_LIN_GA  := 7m,29m,58m,87m,116m
 
@@ -19,7 +21,11 @@ LR_LIN_GA  := 7m,29m,58m,87m,116m
 
 longrec: respiration linearity carrier lo
 
-respiration:
+# a corner's card, from the model bench at that corner
+build/model/card_%.sp:
+	$(MAKE) --no-print-directory model CORNER=$*
+
+respiration: $(call LR_NEED,tt)
 	$(LONGREC) respiration --corner tt $(LR_CARD)
 
 # the transistor points: the gain deck with the board's generator, extracted core, ss;
@@ -27,11 +33,11 @@ respiration:
 linearity-transistors: | $(GDS) $(OSDI)
 	signoff sim tools/longrec/longrec.toml linearity --corner ss --at ga=$(LR_LIN_GA) -j 2 --out $(LR_LIN_OUT)
 
-linearity: linearity-transistors
+linearity: linearity-transistors $(call LR_NEED,ss)
 	$(LONGREC) linearity --corner ss $(LR_CARD) --transistors $(LR_LIN_OUT)
 
-carrier:
+carrier: $(call LR_NEED,tt)
 	$(LONGREC) carrier --corner tt $(LR_CARD)
 
-lo:
+lo: $(call LR_NEED,tt)
 	$(LONGREC) lo --corner tt $(LR_CARD)
