@@ -19,10 +19,7 @@ A_LO = 0.2
 def run():
     rec = m.load_wrdata(benchio.run_dir() / "gain.dat", benchio.CHANNEL)
     t = rec["t"]
-    bias = benchio.check_bias(rec, T0, T1, 1 / F_LO)
-    m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
-    m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
-    gain, vin, vif = benchio.if_gain(rec, T0, T1, must_mix=False)
+    gain, vin, vif, bias = benchio.channel_gain(rec, T0, T1, F_LO, A_LO)
     vout = rec["outp"] - rec["outn"]
     res = max(abs(m.dft(t, vout, f, T0, T1)) for f in (199e3, 201e3)) / vif
     benchio.emit("vin_mv", vin * 1e3)

@@ -35,7 +35,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -44,7 +43,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rakz import benchio, model as mdl  # noqa: E402
+from rakz import benchio, model as mdl, spicerun  # noqa: E402
 from rakz.measure import MeasureError, dft, load_wrdata  # noqa: E402
 
 STATES = [("pp", 1, 1), ("pm", 1, -1), ("mp", -1, 1), ("mm", -1, -1)]
@@ -54,10 +53,6 @@ VOL_SPAN = 0.06      # V, open-output sweep: held, the outputs swing about 1.2 V
 F_R, F_C = 10.0, 10e3  # Hz: resistances at 10 Hz, capacitances at 10 kHz
 F_IF, F_RF, F_LO = 1e3, 101e3, 50e3
 ETA_T0, ETA_T1 = 0.5e-3, 1.5e-3   # one IF period after the gain bench's settling
-ERRORS = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters",
-                    re.I | re.M)
-
 
 # ---------------------------------------------------------------- decks
 
@@ -295,16 +290,7 @@ def simulate(name, deck, work, init):
     for old in d.iterdir():
         old.unlink()
     (d / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    t0 = time.perf_counter()
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, env=env, capture_output=True, text=True)
-    dt = time.perf_counter() - t0
-    log = p.stdout + p.stderr
-    (d / f"{name}.log").write_text(log)
-    bad = ERRORS.search(log)
-    if p.returncode != 0 or bad:
-        why = bad.group(0).strip() if bad else f"exit {p.returncode}"
-        raise MeasureError(f"{name} run failed: {why}; see {d / (name + '.log')}")
+    _, dt = spicerun.run(f"{name}.sp", d, {"SPICE_USERINIT_DIR": init}, log_name=f"{name}.log")
     return d, dt
 
 

@@ -11,7 +11,7 @@ import os
 import sys
 from pathlib import Path
 
-from rakz.measure import MeasureError, alive, dft, mean_over
+from rakz.measure import MeasureError, alive, dft, lo_mean_ok, mean_over
 
 # Bias levels of a live channel, volts, at every corner (tt, ss, ff). A level
 # outside its window means the bias did not start or a block is not working,
@@ -88,6 +88,17 @@ def if_gain(rec, t0, t1, source="excitation", must_mix=True, run=""):
     if must_mix and not g > 1:
         raise MeasureError(f"{where}conversion gain {g:.3g}: the channel does not mix")
     return g, vin, vif
+
+
+def channel_gain(rec, t0, t1, f_lo, a_lo, source="excitation"):
+    """The gain bench's measurement of a channel record (benchio.CHANNEL): the
+    bias-alive check, no DC on either running LO pair (design review R2), then
+    the 1 kHz-IF conversion gain. Returns (gain, vin, vif, bias levels)."""
+    bias = check_bias(rec, t0, t1, 1 / f_lo)
+    lo_mean_ok(rec["t"], rec["loip"], rec["loin"], a_lo, t0, t1)
+    lo_mean_ok(rec["t"], rec["loqp"], rec["loqn"], a_lo, t0, t1)
+    gain, vin, vif = if_gain(rec, t0, t1, source=source, must_mix=False)
+    return gain, vin, vif, bias
 
 
 def emit(name, value, digits=6):

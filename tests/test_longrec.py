@@ -109,8 +109,10 @@ def test_setup_missing_card_fails(tmp_path):
         LRC.Setup("carrier", "tt", str(tmp_path / "card_tt.sp"), tmp_path / "out", [])
     s = LRC.Setup("carrier", "tt", "defaults", tmp_path / "out", ["carrier", "--card", "defaults"])
     assert s.card == {} and s.params["GM"] > 0
-    h = s.header("title")
-    assert "# source: model" in h and "# corner: tt" in h and "none: the model's defaults" in h
+    meta, notes = s.header("title")
+    meta = dict(meta)
+    assert meta["source"].startswith("model") and meta["corner"] == "tt"
+    assert notes[0] == "title" and any("none: the model's defaults" in n for n in notes)
 
 
 # ---------------------------------------------------------------- gains and tones
@@ -392,12 +394,17 @@ def test_transistor_points_fail(tmp_path):
 
 
 def test_write_csv(tmp_path):
-    LRC.write_csv(tmp_path / "r.csv", "# a: b\n", ["x", "y"], [[1.0, "p"], [2.5, "q"]])
-    assert (tmp_path / "r.csv").read_text() == "# a: b\nx,y\n1,p\n2.5,q\n"
+    meta = [("command", "make x"), ("date", "2026-12-22"), ("source", "model, by hand"), ("corner", "tt")]
+    LRC.write_csv(tmp_path / "r.csv", (meta, ["a note"]), ["x", "y"], [[1.0, "p"], [2.5, "q"]])
+    assert (tmp_path / "r.csv").read_text() == (
+        "# command: make x\n# date: 2026-12-22\n# source: model, by hand\n# corner: tt\n# a note\n"
+        "x,y\n1,p\n2.5,q\n")
     with pytest.raises(MeasureError, match="NaN"):
-        LRC.write_csv(tmp_path / "r.csv", "", ["x"], [[float("nan")]])
+        LRC.write_csv(tmp_path / "r.csv", (meta, []), ["x"], [[float("nan")]])
     with pytest.raises(MeasureError, match="columns"):
-        LRC.write_csv(tmp_path / "r.csv", "", ["x", "y"], [[1.0]])
+        LRC.write_csv(tmp_path / "r.csv", (meta, []), ["x", "y"], [[1.0]])
+    with pytest.raises(MeasureError, match="corner"):
+        LRC.write_csv(tmp_path / "r.csv", (meta[:3], []), ["x"], [[1.0]])
 
 
 # ---------------------------------------------------------------- the linearity post script

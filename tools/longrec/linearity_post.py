@@ -18,11 +18,7 @@ F_LO, A_LO = 50e3, 0.2
 
 def run():
     rec = m.load_wrdata(benchio.run_dir() / "lin.dat", benchio.CHANNEL)
-    t = rec["t"]
-    bias = benchio.check_bias(rec, T0, T1, 1 / F_LO)
-    m.lo_mean_ok(t, rec["loip"], rec["loin"], A_LO, T0, T1)
-    m.lo_mean_ok(t, rec["loqp"], rec["loqn"], A_LO, T0, T1)
-    gain, vin, vif = benchio.if_gain(rec, T0, T1, source="generator", must_mix=False)
+    gain, vin, vif, bias = benchio.channel_gain(rec, T0, T1, F_LO, A_LO, source="generator")
     benchio.emit("vin_mv", vin * 1e3)
     benchio.emit("vif_mv", vif * 1e3)
     benchio.emit("idd_ua", bias["idd_ua"])

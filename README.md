@@ -105,7 +105,7 @@ Recorded runs outside CI:
   `docs/crossings.md`.
 - `make model` at tt, ss and ff (2026-12-22; model against the extracted
   channel): the model's gain less the transistors' -0.04 / +0.00 / +0.03 dB at
-  ss / tt / ff on the gain bench's record; the model runs that record 100 to 220
+  ss / tt / ff on the gain bench's record; the model runs that record 160 to 220
   times faster (each the wall time of one ngspice run in the same bench run, with
   other runs beside it; the datasheet's model table gives each corner's).
 - On the model, each with its record in `docs/records/` and its plot in
