@@ -60,7 +60,7 @@ offset-shares:
 # the summary runs whatever signoff sim's status: it lists every sample, a sample
 # that gave no rejection with its error, and exits 1 then
 leak-mc: | $(GDS)
-	-signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) --out build/mc/leak
+	-signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) -j $(JOBS) --out build/mc/leak
 	@$(PYTHON) -m rakz.leakmc build/mc/leak --record docs/records/leak_mc.csv
 
 crossings: | $(GDS)

@@ -13,10 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
-T0, T1 = 0.5e-3, 2.5e-3
+T0, T1 = 0.25e-3, 1.25e-3   # one IF period after 0.25 ms settling (benches/compression.sp)
 F_LO, A_LO = 50e3, 0.2
 INNER = ["sp", "sn", "idp", "idn", "x", "y", "tail"]   # written after the CHANNEL vectors
-N_RUNS = 8
+N_RUNS = 5
 
 
 def run():
@@ -41,6 +41,9 @@ def run():
         recs.append(rec)
         print(f"# {Path(p).name}: vin {vin * 1e3:.2f} mV peak, gain {gains[-1]:.3f} dB")
     p1 = m.p1db(amps, gains)
+    if p1 <= amps[1]:
+        raise m.MeasureError(f"the 1 dB point ({p1 * 1e3:.2f} mV) is not above the second amplitude "
+                             f"({amps[1] * 1e3:.2f} mV): the interpolation would span the small-signal run")
     near = min(range(len(amps)), key=lambda i: abs(amps[i] - p1))
     rec = recs[near]
     w = (rec["t"] >= T0) & (rec["t"] <= T1)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
-T0, T1 = 0.5e-3, 2.5e-3   # 100 LO periods after 0.5 ms settling
+T0, T1 = 0.25e-3, 0.75e-3   # 25 LO periods after 0.25 ms settling (benches/demod.sp)
 F_LO, F_REF, A_LO = 50e3, 100e3, 0.2
 
 

@@ -6,12 +6,15 @@ static offset (under mismatch) drops out. The bench's floor is its
 repeatability: the output DC of the no-leak run less that of the same run at
 another time step, input-referred, worst of the two modes; no static offset
 enters it (design review R11). The rejection uses max(|channel offset|, floor)
-only after every run has proved its injection: the LO line at INP - INN within a factor of 2 of the value that
-0.5 pF, the LO pin amplitude and the line impedance give, and its mixing
-products at the output (design review R10), each line taken over the same
-sample's no-leak run (R11). The held LOQ pair of the
-Gilbert variant must be driven apart by at least 0.35 V and its gain must lie
-within 1 dB of the channel's (R1). Prints rejection_db and diagnostics."""
+only after every run has proved its injection: the LO line at INP - INN within a
+factor of 2 of the line expected from the LO pin's own amplitude in that run and
+the network the deck simulated (its .ac of the leaking pin to INP - INN, written
+to leak_ac_*.txt; design review R23), and its mixing products at the output
+(design review R10), each line taken over the same sample's no-leak run (R11).
+The held LOQ pair of the Gilbert variant must be driven apart by at least
+0.35 V and its gain must lie within 1 dB of the channel's (R1). Windows (the
+deck's header says why each run is long enough): the gain runs 0.25 to 1.25 ms,
+the DC runs 0.2 to 0.4 ms. Prints rejection_db and diagnostics."""
 
 import math
 import sys
@@ -21,39 +24,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
-T0, T1 = 0.5e-3, 2.5e-3
+T0, T1 = 0.25e-3, 1.25e-3              # gain runs: one 1 kHz period
+D0, D1 = 0.2e-3, 0.4e-3                # DC runs: whole LO periods after the start
 A_LO = 0.2
-C_LEAK, C_COUPLE = 0.5e-12, 1e-9      # leak and input coupling capacitors (board)
-R_EL, C_EL = 620e3, 4.7e-9            # sense electrode (board)
 FLOOR_MAX = 1e-6                      # the bench must resolve 1 uV at the input
 RUNS = ("s_gain", "s_floor", "s_floor2", "s_loi", "s_loq", "g_gain", "g_floor", "g_floor2", "g_loi")
+# The deck's .ac of each leak: the line on INP - INN per volt on the leaking pin, at
+# that mode's LO frequency, with 0.5 pF from that pin (file, name).
+INJ_AC = {"s_loi": ("leak_ac_s.txt", "inj_loip_per_v"),
+          "s_loq": ("leak_ac_q.txt", "inj_loqp_per_v"),
+          "g_loi": ("leak_ac_g.txt", "inj_gilbert_per_v")}
 
 
-def expected_injection(v_lo, f):
-    """LO line at INP: v_lo through 0.5 pF into the electrode line (1 nF in
-    series with the electrode; the pin's own 1 Mohm and gate load are far
-    larger and are left out)."""
-    w = 2 * math.pi * f
-    z_el = 1 / (1 / R_EL + 1j * w * C_EL)
-    z_line = 1 / (1j * w * C_COUPLE) + z_el
-    return abs(v_lo * z_line / (z_line + 1 / (1j * w * C_LEAK)))
+def injection_per_volt(run):
+    """|V(INP) - V(INN)| per volt on the leaking pin that the deck's .ac gave for
+    leak run `run` (V/V); raises on a missing, garbled or non-positive value."""
+    name, key = INJ_AC[run]
+    h = benchio.read_print(benchio.run_dir() / name, [key])[key]
+    if not h > 0:
+        raise m.MeasureError(f"{name}: {key} = {h:.4g} is not a line on INP (design review R23)")
+    return h
 
 
 def load(run):
     rec = m.load_wrdata(benchio.run_dir() / f"leak_{run}.dat", benchio.CHANNEL)
     f_lo = 50e3 if run.startswith("s_") else 100e3
-    benchio.check_bias(rec, T0, T1, 1 / f_lo)
-    m.lo_mean_ok(rec["t"], rec["loip"], rec["loin"], A_LO, T0, T1)
+    t0, t1 = (T0, T1) if run.endswith("gain") else (D0, D1)
+    benchio.check_bias(rec, t0, t1, 1 / f_lo)
+    m.lo_mean_ok(rec["t"], rec["loip"], rec["loin"], A_LO, t0, t1)
     if run.startswith("s_"):
-        m.lo_mean_ok(rec["t"], rec["loqp"], rec["loqn"], A_LO, T0, T1)
+        m.lo_mean_ok(rec["t"], rec["loqp"], rec["loqn"], A_LO, t0, t1)
     rec["f_lo"] = f_lo
-    rec["dc"] = m.mean_over(rec["t"], rec["outp"] - rec["outn"], T0, T1, 1 / f_lo)
+    rec["dc"] = m.mean_over(rec["t"], rec["outp"] - rec["outn"], t0, t1, 1 / f_lo)
     return rec
 
 
-def injection(rec, lo_pin, lines, g, floor_rec, floor2_rec):
+def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec):
     """Prove one leak run's injection at INP and at the output; return |V_inj|,
-    the value expected from 0.5 pF, and the output lines.
+    the value expected (the LO pin's line in this run times the deck's .ac
+    transfer to INP - INN), and the output lines.
 
     Each line is the leak run's complex DFT less the same sample's no-leak run's
     (same LO phase, whole periods), so a line that a mismatch sample shows without
@@ -63,27 +72,28 @@ def injection(rec, lo_pin, lines, g, floor_rec, floor2_rec):
     no-leak run less the same run at another time step)."""
     t, f = rec["t"], rec["f_lo"]
     tf = floor_rec["t"]
-    v_lo = abs(m.dft(t, rec[lo_pin], f, T0, T1))
-    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, T0, T1)
-                - m.dft(tf, floor_rec["inp"] - floor_rec["inn"], f, T0, T1))
-    m.injection_ok(v_inj, expected_injection(v_lo, f))
+    v_lo = abs(m.dft(t, rec[lo_pin], f, D0, D1))
+    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, D0, D1)
+                - m.dft(tf, floor_rec["inp"] - floor_rec["inn"], f, D0, D1))
+    v_exp = v_lo * injection_per_volt(run)
+    m.injection_ok(v_inj, v_exp)
     out = []
     for fl in lines:
-        base = m.dft(tf, floor_rec["outp"] - floor_rec["outn"], fl, T0, T1)
-        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, T0, T1) - base)
-        a0 = abs(base - m.dft(floor2_rec["t"], floor2_rec["outp"] - floor2_rec["outn"], fl, T0, T1))
+        base = m.dft(tf, floor_rec["outp"] - floor_rec["outn"], fl, D0, D1)
+        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, D0, D1) - base)
+        a0 = abs(base - m.dft(floor2_rec["t"], floor2_rec["outp"] - floor2_rec["outn"], fl, D0, D1))
         if not (a > 0.02 * g * v_inj and a > 10 * a0):
             raise m.MeasureError(f"leak from {lo_pin}: the {fl / 1e3:g} kHz line at the output "
                                  f"({a:.3g} V over the no-leak run, whose repeatability there is "
                                  f"{a0:.3g} V) does not show the injection")
         out.append(a)
-    return v_inj, expected_injection(v_lo, f), out
+    return v_inj, v_exp, out
 
 
 def run():
     r = {k: load(k) for k in RUNS}
-    g_s, g_g = (benchio.if_gain(r[k], T0, T1)[0] for k in ("s_gain", "g_gain"))
-    held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], T0, T1, 1e-5)
+    g_s, g_g = (benchio.if_gain(r[k], T0, T1, run=k)[0] for k in ("s_gain", "g_gain"))
+    held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], D0, D1, 1e-5)
     benchio.emit("held_diff_v", held)
     if held < 0.35:
         raise m.MeasureError(f"Gilbert variant: held LOQ pair only {held:.3g} V apart (R1)")
@@ -103,7 +113,7 @@ def run():
 
     shm = []
     for run, pin in (("s_loi", "loip"), ("s_loq", "loqp")):
-        v_inj, v_exp, lines = injection(r[run], pin, (50e3, 150e3), g_s, r["s_floor"], r["s_floor2"])
+        v_inj, v_exp, lines = injection(run, r[run], pin, (50e3, 150e3), g_s, r["s_floor"], r["s_floor2"])
         off = (r[run]["dc"] - r["s_floor"]["dc"]) / g_s
         benchio.emit(f"inj_{pin}_uv", v_inj * 1e6)
         benchio.emit(f"inj_{pin}_expected_uv", v_exp * 1e6)
@@ -111,7 +121,7 @@ def run():
         benchio.emit(f"line150_{pin}_uv", lines[1] * 1e6)
         benchio.emit(f"offset_{pin}_uv", off * 1e6)
         shm.append(off)
-    v_inj, v_exp, lines = injection(r["g_loi"], "loip", (200e3,), g_g, r["g_floor"], r["g_floor2"])
+    v_inj, v_exp, lines = injection("g_loi", r["g_loi"], "loip", (200e3,), g_g, r["g_floor"], r["g_floor2"])
     v_gil = (r["g_loi"]["dc"] - r["g_floor"]["dc"]) / g_g
     benchio.emit("inj_gilbert_uv", v_inj * 1e6)
     benchio.emit("inj_gilbert_expected_uv", v_exp * 1e6)

@@ -5,7 +5,8 @@ against the transistors' on the same record (design review R5).
 Block runs, each a deck of its own in the run folder, simulated through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the drawn core is its extraction):
   held  the channel (cells/rakzdemod.sp, with OP, ON and VGM brought out) with
-        its LO held by DC in each of the four switch states:
+        its LO held by DC in each of the four switch states (two decks, held_p
+        and held_m, of two states each, run side by side):
           .op          output common mode, static offset, supply current, pin levels
           .dc          outputs shorted, differential input swept: GM and VL
           .dc          outputs free, the same inputs: the outputs' compression VOL, PL
@@ -50,6 +51,14 @@ STATES = [("pp", 1, 1), ("pm", 1, -1), ("mp", -1, 1), ("mm", -1, -1)]
 GM_SPAN = 0.005      # V, small-signal fit of the shorted-output sweep
 VL_SPAN = 0.15       # V, compression fit: the whole sweep (p1db is about 60 mV)
 VOL_SPAN = 0.06      # V, open-output sweep: held, the outputs swing about 1.2 V there
+# DC sweep step: under the kit's HSPICE compatibility (ngbehavior=hsa, as signoff
+# runs every deck) ngspice solves each .dc point from scratch (gmin stepping, about
+# 0.4 s a point), so the sweeps hold only the points the fits need: 5 mV puts three
+# points in GM_SPAN and 61 in VL_SPAN (VL within 0.11 % of a 2.5 mV sweep's, GM within
+# 0.002 %: the tt records of both, design notes)
+DC_STEP = 0.005
+# the four held states in two decks run side by side (each deck's own first .op)
+HELD_DECKS = (("held_p", STATES[:2]), ("held_m", STATES[2:]))
 F_R, F_C = 10.0, 10e3  # Hz: resistances at 10 Hz, capacitances at 10 kHz
 F_IF, F_RF, F_LO = 1e3, 101e3, 50e3
 ETA_T0, ETA_T1 = 0.5e-3, 1.5e-3   # one IF period after the gain bench's settling
@@ -139,10 +148,11 @@ def model_deck(card_path, vdd):
                       f"wrdata model.dat {vecs} idd", ".endc", ".end", ""])
 
 
-def held_deck(header, netlist):
-    st = " ".join(s for s, _, _ in STATES)
-    si = " ".join(str(a) for _, a, _ in STATES)
-    sq = " ".join(str(b) for _, _, b in STATES)
+def held_deck(header, netlist, states=STATES):
+    st = " ".join(s for s, _, _ in states)
+    si = " ".join(str(a) for _, a, _ in states)
+    sq = " ".join(str(b) for _, _, b in states)
+    ks = " ".join(str(k + 1) for k in range(len(states)))
     return f"""* model bench block run: the channel with its LO held (the core as the sign-off netlist gives it)
 .include "{header}"
 .include "{netlist}"
@@ -180,7 +190,7 @@ destroy $curplot
 set st  = ( {st} )
 set sgi = ( {si} )
 set sgq = ( {sq} )
-foreach k 1 2 3 4
+foreach k {ks}
   alterparam lis = $sgi[$k]
   alterparam lqs = $sgq[$k]
   reset
@@ -198,12 +208,12 @@ foreach k 1 2 3 4
   print vop von voutp voutn idd vgm_v vlob_v vlot_v vloi vloq > held_$st[$k]_op.txt
   destroy $curplot
   alter rsh = 1m
-  dc vdp -{VL_SPAN} {VL_SPAN} 0.0025
+  dc vdp -{VL_SPAN} {VL_SPAN} {DC_STEP}
   let ish = i(vsh)
   wrdata held_$st[$k]_dc.dat ish
   destroy $curplot
   alter rsh = 1e12
-  dc vdp -{VOL_SPAN} {VOL_SPAN} 0.0025
+  dc vdp -{VOL_SPAN} {VOL_SPAN} {DC_STEP}
   let vo = v(outp) - v(outn)
   wrdata held_$st[$k]_dco.dat vo
   destroy $curplot
@@ -296,11 +306,12 @@ def simulate(name, deck, work, init):
 
 # ---------------------------------------------------------------- measuring
 
-def held_figures(d):
-    """Parameters from the held runs: the four states' means (GM signed by the
+def held_figures(dirs):
+    """Parameters from the held runs (dirs: each state's run folder): the four states' means (GM signed by the
     (+,+) state, in which the current goes straight through)."""
     per = []
     for st, _, _ in STATES:
+        d = dirs[st]
         op = benchio.read_print(d / f"held_{st}_op.txt",
                                 ["vop", "von", "voutp", "voutn", "idd", "vgm_v", "vlob_v",
                                  "vlot_v", "vloi", "vloq"])
@@ -410,13 +421,13 @@ def run(osdi):
         raise MeasureError(f"the bench's cells lack {', '.join(sorted(missing))}")
     init = spiceinit(work / "spice", osdi)
 
-    with ThreadPoolExecutor(3) as pool:
-        jobs = {name: pool.submit(simulate, name, deck, work, init) for name, deck in
-                (("held", held_deck(header, netlist)), ("eta", eta_deck(header, netlist)),
-                 ("chan", channel_deck(header, netlist)))}
+    decks = [(name, held_deck(header, netlist, states)) for name, states in HELD_DECKS]
+    decks += [("eta", eta_deck(header, netlist)), ("chan", channel_deck(header, netlist))]
+    with ThreadPoolExecutor(len(decks)) as pool:
+        jobs = {name: pool.submit(simulate, name, deck, work, init) for name, deck in decks}
         done = {name: j.result() for name, j in jobs.items()}
 
-    per, p = held_figures(done["held"][0])
+    per, p = held_figures({st: done[name][0] for name, states in HELD_DECKS for st, _, _ in states})
     eta, a_i, a_q, i_in = eta_figures(done["eta"][0], p["REFF"], p["CEFF"])
     p["VW"] = mdl.width_for_eta(eta, a_i, a_q)
     card = mdl.card(p)

@@ -267,7 +267,7 @@ CHANNEL_DECKS = {"gain": ["gain.dat"], "demod": ["demod60.dat", "demod61.dat"],
                  "leak": [f"leak_{r}.dat" for r in
                           ("s_gain", "s_floor", "s_floor2", "s_loi", "s_loq",
                            "g_gain", "g_floor", "g_floor2", "g_loi")],
-                 "compression": [f"comp{k}.dat" for k in range(8)]}
+                 "compression": [f"comp{k}.dat" for k in range(5)]}
 
 
 def deck_wrdata(deck):
@@ -339,9 +339,10 @@ def test_window_constants_are_whole_periods():
     o = load_script("offset")
     cases = [((g.T0, g.T1), (1e3, 50e3, 101e3, 199e3, 201e3)),
              ((d.T0, d.T1), (50e3, 100e3)),
-             ((lk.T0, lk.T1), (1e3, 50e3, 100e3, 101e3, 150e3, 200e3)),
+             ((lk.T0, lk.T1), (1e3, 50e3, 100e3, 101e3)),
+             ((lk.D0, lk.D1), (50e3, 100e3, 150e3, 200e3)),
              ((c.T0, c.T1), (1e3, 50e3, 101e3)),
-             ((o.DC0, o.DC1), (50e3, 101e3)), ((o.G0, o.G1), (1e3, 101e3))]
+             ((o.DC0, o.DC1), (50e3, 100e3)), ((o.G0, o.G1), (50e3, 100e3))]
     for (t0, t1), freqs in cases:
         for f in freqs:
             n = (t1 - t0) * f

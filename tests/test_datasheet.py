@@ -382,3 +382,41 @@ def test_readme_without_markers_fails(tmp_path, capsys):
     assert rc == 1
     assert "no summary markers" in capsys.readouterr().err
 
+
+
+# ---------------------------------------------------------------- how a run is named
+
+def _git(d, *args):
+    import subprocess
+    return subprocess.run(["git", "-C", str(d), "-c", "user.name=rakz", "-c", "user.email=rakz@example.invalid",
+                           *args], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_run_named_by_commit_not_folder(tmp_path):
+    """A run folder that is build/signoff of a git checkout is named by the
+    checkout's commit, with its configuration, signoff version and date; the page
+    holds no path of the machine (the folder's own path is absent)."""
+    co = tmp_path / "clone"
+    (co / "build").mkdir(parents=True)
+    so = run_case(co / "build")
+    assert so == co / "build" / "signoff"
+    (co / "a.txt").write_text("one\n")
+    _git(co, "init", "-q")
+    _git(co, "add", "a.txt")
+    _git(co, "commit", "-q", "-m", "one")
+    head = _git(co, "rev-parse", "HEAD")
+    page, summ, _ = ok(tmp_path, so)
+    assert f"commit {head[:12]};" in page and "tracked files changed" not in page
+    assert f"commit {head[:12]}" in summ
+    assert str(tmp_path) not in page and str(tmp_path) not in summ
+    assert "signoff/rakzdemod.toml" in page and "signoff/core.toml" in page
+    # a tracked file changed after the commit is said so
+    (co / "a.txt").write_text("two\n")
+    page, _, _ = ok(tmp_path, so)
+    assert f"commit {head[:12]}, with tracked files changed in its checkout" in page
+
+
+def test_run_outside_a_checkout_has_no_commit(tmp_path):
+    page, summ, _ = ok(tmp_path, run_case(tmp_path))
+    assert "commit not known" in page and "commit not known" in summ
+    assert str(tmp_path) not in page and str(tmp_path) not in summ

@@ -7,18 +7,29 @@ quadrature -18.768 uV) and the output DC steps by 10 x the in-phase part, so
 gain_vv = +10; flipping the output step, the input step or the LOQ pair flips it.
 """
 
+import importlib.util
 import math
 import os
 
 import numpy as np
 import pytest
 
-from benchrec import (LEVELS, at_run, channel, decay, fast_load,  # noqa: F401
+from benchrec import (LEVELS, ROOT, at_run, channel, decay, fast_load,  # noqa: F401
                       garble, grid, link_run, load_script, run_fails, run_ok, tone, write_wrdata)
 from rakz import benchio
 
 demod = load_script("demod")
-T_A, T_B = 0.49e-3, 2.5e-3
+
+
+def spice_number(text):
+    """A SPICE number ('0.75m'), by the long-record tools' reader (tools/longrec/lrmeasure.py)."""
+    spec = importlib.util.spec_from_file_location("lrmeasure", ROOT / "tools" / "longrec" / "lrmeasure.py")
+    lr = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lr)
+    return lr.spice_number(text)
+
+
+T_A, T_B = 0.24e-3, 0.75e-3   # demod.py reads 0.25..0.75 ms
 I0, Q0 = 2.0e-3, -0.9e-3           # the 60 ohm run's input at 100 kHz (V peak)
 STEP, DEG = 24.5e-6, -50.0         # the R_e step at the pins
 GAIN = 10.0
@@ -27,8 +38,8 @@ DC0 = 3.0e-3                       # output DC of the 60 ohm run
 REL = 2e-3
 
 
-def rec_for(i, q, dc, lo_rev=False, **over):
-    t = grid(T_A, T_B, 100e3)
+def rec_for(i, q, dc, lo_rev=False, t_end=T_B, **over):
+    t = grid(T_A, t_end, 100e3)
     vin = tone(t, i, 100e3, -90) + tone(t, q, 100e3)                   # i sin + q cos
     vout = dc + tone(t, 0.1e-3, 100e3, 20) + tone(t, 0.05e-3, 200e3)   # DC + commutation ripple
     rec = channel(t, vin, vout)
@@ -150,3 +161,28 @@ def test_missing_or_nan(base, tmp_path, monkeypatch, capsys, fast_load):
     run_fails(demod, capsys, "demod61.dat")
     garble(base / "demod61.dat", 700, 3, "nan", tmp_path / "demod61.dat")
     run_fails(demod, capsys, "demod61.dat", "nan")
+
+
+def test_deck_runs_cover_the_window():
+    # every transient of benches/demod.sp ends at the window's end; the window
+    # holds 25 LO periods and 50 carrier periods
+    stops = [spice_number(ln.split()[2]) for ln in (ROOT / "benches" / "demod.sp").read_text().splitlines()
+             if ln.split()[:1] == ["tran"]]
+    assert stops == [pytest.approx(demod.T1, rel=1e-9)] * 2
+    assert (demod.T1 - demod.T0) * demod.F_LO == pytest.approx(25, abs=1e-9)
+    assert (demod.T1 - demod.T0) * demod.F_REF == pytest.approx(50, abs=1e-9)
+
+
+def test_cut_short_run(base, tmp_path, monkeypatch, capsys, fast_load):
+    # a 61 ohm run that stopped at 0.7 ms, before the end of the window
+    link_run(tmp_path, base, skip={"demod61.dat"})
+    write(tmp_path, "demod61.dat", *stepped(), t_end=0.7e-3)
+    at_run(monkeypatch, tmp_path)
+    run_fails(demod, capsys, "not inside the record")
+
+
+def test_garbled_row(base, tmp_path, monkeypatch, capsys, fast_load):
+    link_run(tmp_path, base, skip={"demod60.dat"})
+    garble(base / "demod60.dat", 1500, 5, "0.12.3", tmp_path / "demod60.dat")
+    at_run(monkeypatch, tmp_path)
+    run_fails(demod, capsys, "demod60.dat", "garbled")

@@ -305,7 +305,7 @@ def test_respiration_fails(tmp_path, resp, fast_load):
 # ---------------------------------------------------------------- leak-bench rejection
 
 def _leak_runs(chan=(1e-6, 0.5e-6), gil=100e-6, inj=1.0, g_g=10.5):
-    inj_fn = LRC._leak_mod().expected_injection
+    inj_fn = LRC.expected_injection
     t = grid(0.49e-3, 2.5e-3, 101e3)
     s50, c50 = np.sin(TWO_PI * 50e3 * t), np.cos(TWO_PI * 50e3 * t)
     s100 = np.sin(TWO_PI * 100e3 * t)
@@ -329,7 +329,7 @@ def _leak_runs(chan=(1e-6, 0.5e-6), gil=100e-6, inj=1.0, g_g=10.5):
 
 
 def test_leak_known():
-    inj = LRC._leak_mod().expected_injection
+    inj = LRC.expected_injection
     f = LRC.leak_figures(_leak_runs(), inj)
     assert f["rejection_db"] == pytest.approx(40.0, abs=0.01)
     assert f["offset_channel_uv"] == pytest.approx(1.0, rel=1e-3)
@@ -348,7 +348,7 @@ def test_leak_known():
 
 
 def test_leak_fails():
-    inj = LRC._leak_mod().expected_injection
+    inj = LRC.expected_injection
     with pytest.raises(MeasureError, match="injection"):
         LRC.leak_figures(_leak_runs(inj=0.3), inj)
     with pytest.raises(MeasureError, match="1 dB"):

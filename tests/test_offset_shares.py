@@ -7,6 +7,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,6 +90,77 @@ def test_a_part_no_block_holds_shows_in_the_sum_and_the_residual():
     assert t["cov_share_sum"] == pytest.approx(100 * 25 / 26)
     # rms (population) of the extra part: its sample sigma times sqrt(3/4)
     assert t["residual_rms"] == pytest.approx(math.sqrt(3 / 4))
+
+
+def test_share_errors_known_answers():
+    # v = c = 0.5 (an independent block with half the variance), n = 30:
+    # 2 sqrt(0.5 * 0.25 / 29) and sqrt(0.25 / 28)
+    ev, ec = osh.share_errors(0.5, 0.5, 30)
+    assert ev == pytest.approx(0.131306, rel=1e-5)
+    assert ec == pytest.approx(0.094491, rel=1e-5)
+    # the same v with no correlation to the all-blocks run: larger errors
+    ev, ec = osh.share_errors(0.2, 0.0, 30)
+    assert ev == pytest.approx(2 * math.sqrt(0.04 / 29)) and ec == pytest.approx(math.sqrt(0.2 / 28))
+    # the sign of c does not matter, its size does
+    assert osh.share_errors(0.2, -0.1, 30) == osh.share_errors(0.2, 0.1, 30)
+    # a block that is the whole offset: no error
+    assert osh.share_errors(1.0, 1.0, 30) == (0.0, 0.0)
+    with pytest.raises(osh.ShareError, match="three samples"):
+        osh.share_errors(0.5, 0.5, 2)
+    with pytest.raises(osh.ShareError, match="negative"):
+        osh.share_errors(-0.1, 0.0, 30)
+
+
+def test_sum_chance_known_answers():
+    # two blocks of 36 and 64 %, 4 samples: 2 sqrt(0.36 * 0.64 / 3)
+    assert osh.sum_chance([0.36, 0.64], 4) == pytest.approx(0.554256, rel=1e-5)
+    # three blocks: the pairs' products add
+    assert osh.sum_chance([0.5, 0.3, 0.2], 30) == pytest.approx(
+        2 * math.sqrt((0.15 + 0.1 + 0.06) / 29))
+    assert osh.sum_chance([1.0], 30) == 0.0
+
+
+def test_table_carries_each_shares_error():
+    t = osh.table(runs_for(3.0, 4.0), blocks=["a", "b"])
+    # v = c = 0.36 and 0.64, n = 4
+    (ea_v, ea_c), (eb_v, eb_c) = t["errors"]
+    assert ea_v == pytest.approx(100 * 2 * math.sqrt(0.36 * (0.36 - 0.36 ** 2) / 3))
+    assert ea_c == pytest.approx(100 * math.sqrt((0.36 - 0.36 ** 2) / 2))
+    assert eb_v == pytest.approx(100 * 2 * math.sqrt(0.64 * (0.64 - 0.64 ** 2) / 3))
+    assert eb_c == pytest.approx(100 * math.sqrt((0.64 - 0.64 ** 2) / 2))
+    assert t["share_sum_chance"] == pytest.approx(55.4256, rel=1e-5)
+    # in both orders the errors follow their blocks
+    (fa_v, _), (fb_v, _) = osh.table(runs_for(4.0, 3.0), blocks=["a", "b"])["errors"]
+    assert (fa_v, fb_v) == (pytest.approx(eb_v), pytest.approx(ea_v))
+    text = osh.format_table(t)
+    row_a = next(line for line in text.splitlines() if line.startswith("a "))
+    assert row_a.split()[-4:] == ["36.0", f"{ea_v:.1f}", "36.0", f"{ea_c:.1f}"]
+
+
+def test_share_errors_match_the_spread_of_the_shares():
+    # Monte Carlo: 3000 sets of 30 normal samples of three independent blocks with
+    # true shares 88, 11 and 1.5 %; each error's rms must match the spread of
+    # its share within 10 %, the sum's within 20 %
+    rng = np.random.default_rng(7)
+    n, sets = 30, 3000
+    sig = np.array([1.0, 0.35, 0.13])
+    x = rng.standard_normal((sets, n, 3)) * sig
+    a = x.sum(axis=2)
+    ad = a - a.mean(axis=1, keepdims=True)
+    va = (ad ** 2).sum(axis=1) / (n - 1)
+    sums = np.zeros(sets)
+    per = []
+    for k in range(3):
+        xd = x[:, :, k] - x[:, :, k].mean(axis=1, keepdims=True)
+        v = (xd ** 2).sum(axis=1) / (n - 1) / va
+        c = (xd * ad).sum(axis=1) / (n - 1) / va
+        sums += v
+        per.append(v)
+        e = np.array([osh.share_errors(vi, ci, n) for vi, ci in zip(v, c)])
+        assert np.sqrt(np.mean(e[:, 0] ** 2)) == pytest.approx(v.std(), rel=0.1)
+        assert np.sqrt(np.mean(e[:, 1] ** 2)) == pytest.approx(c.std(), rel=0.1)
+    ch = np.array([osh.sum_chance(list(s), n) for s in np.array(per).T])
+    assert np.sqrt(np.mean(ch ** 2)) == pytest.approx(sums.std(), rel=0.2)
 
 
 def test_zeroed_run_with_spread_fails():
@@ -178,8 +250,10 @@ def test_table_from_run_folders_and_a_missing_sample_fails(tmp_path, capsys):
     assert osh.main(["--work", str(tmp_path), "--samples", "4", "--read-only"]) == 0
     out = capsys.readouterr().out
     first = next(line for line in out.splitlines() if line.startswith(blocks[0] + " "))
-    assert first.split()[-2:] == ["100.0", "100.0"]
-    assert "sum of shares" in out and (tmp_path / "table.txt").is_file()
+    # the one block is the whole offset: both shares 100 %, with no error
+    assert first.split()[-4:] == ["100.0", "0.0", "100.0", "0.0"]
+    assert "sum of shares" in out and "1 sigma from 4 samples" in out
+    assert (tmp_path / "table.txt").is_file()
     victim = tmp_path / "runs" / osh.run_name(blocks[3]) / "spec" / "offset" / f"tt_sample_{IDS[0]}"
     (victim / "post.log").unlink()
     assert osh.main(["--work", str(tmp_path), "--samples", "4", "--read-only"]) == 1
@@ -239,3 +313,41 @@ def test_zero_mismatch_declares_on_its_subckt_only():
         osh.zero_mismatch(text, "nocell")
     with pytest.raises(osh.ShareError, match="continued"):
         osh.zero_mismatch(".subckt rkz_a A\n+ B\n.ends rkz_a\n", "rkz_a")
+
+
+def fake_project(root, osdi=True):
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "rakzdemod.toml").write_text(
+        '[spice]\nosdi = ["build/model/rakzdemod.osdi"]\n')
+    (root / "cells").mkdir()
+    (root / "cells" / "rkz_gm.sp").write_text(".subckt rkz_gm A B\nR1 A B 1\n.ends rkz_gm\n")
+    (root / "build" / "layout").mkdir(parents=True)
+    (root / "build" / "layout" / "big.gds").write_text("not copied")
+    if osdi:
+        (root / "build" / "model").mkdir(parents=True)
+        (root / "build" / "model" / "rakzdemod.osdi").write_bytes(b"\x7fELF model")
+
+
+def test_copy_carries_the_configurations_model_and_leaves_the_rest_of_build(tmp_path):
+    src = tmp_path / "src"
+    fake_project(src)
+    osh.make_copy(src, tmp_path / "copy", False, ["rkz_gm"])
+    copy = tmp_path / "copy"
+    assert (copy / "build" / "model" / "rakzdemod.osdi").read_bytes() == b"\x7fELF model"
+    assert not (copy / "build" / "layout").exists()
+    assert "mismatch_factor=0" in (copy / "cells" / "rkz_gm.sp").read_text()
+
+
+def test_copy_without_the_model_fails(tmp_path):
+    src = tmp_path / "src"
+    fake_project(src, osdi=False)
+    with pytest.raises(osh.ShareError, match="make osdi"):
+        osh.make_copy(src, tmp_path / "copy", False, [])
+    (src / "signoff" / "rakzdemod.toml").write_text("[spice]\nosdi = [\n")
+    with pytest.raises(osh.ShareError, match="cannot read"):
+        osh.make_copy(src, tmp_path / "copy2", False, [])
+
+
+def test_the_projects_configuration_names_its_model():
+    models = osh.built_models(ROOT)
+    assert models and all(m.startswith("build/") and m.endswith(".osdi") for m in models)

@@ -34,6 +34,33 @@ sits across OP/ON and carries no DC); its mismatch, like any interaction, ends
 up in that residual. Sigma is the sample standard deviation (n - 1), as
 signoff's 3sigma statistic uses it.
 
+Each share is printed with its error (1 sigma, first order, normally
+distributed samples; `share_errors`). A variance from n samples carries a
+relative error of sqrt(2/(n - 1)) (+/-26 % at n = 30), but a share's numerator
+and denominator come from the same draws. With v the variance share, c the
+covariance share (fractions) and r the sample correlation of the block's samples
+with the all-blocks samples (r^2 = c^2/v), var(ln v) = 4 (1 - r^2)/(n - 1), so
+
+    err(v) = 2 sqrt(v (v - c^2)/(n - 1));
+
+c is the least-squares slope of the block's samples on the all-blocks samples,
+whose standard error is
+
+    err(c) = sqrt((v - c^2)/(n - 2)).
+
+A block that is the whole offset (r = 1) has no error on its share; a small
+block's variance share carries about sqrt(4/(n - 1)) (37 % at n = 30) of itself.
+The variance shares add up to 100 % plus the blocks' sample cross-covariances,
+2 sum over pairs r_ij sqrt(v_i v_j), each r_ij with spread 1/sqrt(n - 1) for
+independent blocks: chance alone spreads their sum by
+
+    err(sum) = 2 sqrt(sum over pairs i < j of v_i v_j/(n - 1)),
+
+printed beside it. A Monte Carlo of 20,000 sets of 30 normal samples of three
+independent blocks (shares 88, 11 and 1.5 %) gave an rms of err(v) and err(c)
+within 2 % of the spread of v and c, and err(sum) 7 % under the spread of the
+sum; tests/test_offset_shares.py repeats a smaller one.
+
 It exits non-zero when a run fails, a sample has no figure, the zeroed run
 shows spread, or the split copy does not reproduce the reference's samples.
 Standard library only.
@@ -51,6 +78,7 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -184,13 +212,35 @@ def _top_level_ignore(src):
     return ignore
 
 
+def built_models(src):
+    """The compiled models that the configuration's [spice] osdi list has every
+    simulation load (paths relative to the project's root). They sit under
+    build/, which a copy leaves out, so make_copy carries them over."""
+    cfg = Path(src) / CONFIG
+    try:
+        data = tomllib.loads(cfg.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise ShareError(f"{cfg}: cannot read: {e}") from None
+    osdi = data.get("spice", {}).get("osdi", [])
+    if not isinstance(osdi, list) or not all(isinstance(x, str) for x in osdi):
+        raise ShareError(f"{cfg}: [spice] osdi is not a list of paths")
+    return osdi
+
+
 def make_copy(src, dest, split, zeroed):
-    """A copy of the project src at dest (without .git, build and caches);
-    rkz_quad split into its layers if split; mismatch_factor=0 declared on each
-    subcircuit in zeroed."""
+    """A copy of the project src at dest (without .git, build and caches, but
+    with the compiled models of built_models); rkz_quad split into its layers if
+    split; mismatch_factor=0 declared on each subcircuit in zeroed."""
     if dest.exists():
         shutil.rmtree(dest)
     shutil.copytree(src, dest, ignore=_top_level_ignore(src), symlinks=True)
+    for rel in built_models(src):
+        f = Path(src) / rel
+        if not f.is_file():
+            raise ShareError(f"{f}: missing; the configuration loads it in every "
+                             "simulation (make osdi builds it)")
+        (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(f, dest / rel)
     if split:
         p = dest / CELL_FILE[QUAD_BOT]
         p.write_text(split_quad(p.read_text()))
@@ -297,6 +347,29 @@ def covariance(a, b):
     return sum((x - ma) * (y - mb) for x, y in zip(a, b)) / (len(a) - 1)
 
 
+def share_errors(v, c, n):
+    """1-sigma errors (fractions) of a variance share v and a covariance share c
+    (fractions) from n samples: (2 sqrt(v (v - c^2)/(n - 1)), sqrt((v - c^2)/(n - 2)));
+    see the module's text. v - c^2 = v (1 - r^2) >= 0 (r the block's sample
+    correlation with the all-blocks samples); rounding below 0 counts as 0."""
+    if n < 3:
+        raise ShareError("a share's error needs three samples or more")
+    if v < 0:
+        raise ShareError(f"variance share {v} is negative")
+    d = max(v - c * c, 0.0)
+    return 2 * math.sqrt(v * d / (n - 1)), math.sqrt(d / (n - 2))
+
+
+def sum_chance(shares, n):
+    """Spread (1 sigma, fraction) about 1 of the sum of the variance shares
+    (fractions) of independent blocks from n samples, from their sample
+    cross-covariances: 2 sqrt(sum over pairs i < j of v_i v_j/(n - 1))."""
+    if n < 2:
+        raise ShareError("the sum's spread needs two samples or more")
+    pairs = sum(a * b for k, a in enumerate(shares) for b in shares[k + 1:])
+    return 2 * math.sqrt(pairs / (n - 1))
+
+
 def same_samples(runs):
     """The sample ids, which every run must share."""
     ids = None
@@ -312,7 +385,10 @@ def table(runs, blocks=None):
     """Figures from {run name: {sample: value}}, which holds 'reference', 'none',
     'zero' and each block's run. Returns a dict: all (mean, sigma, lo, hi),
     zero (mean, sigma), rows [(block, mean, sigma, variance share %,
-    covariance share %)], share_sum and cov_share_sum %, residual_rms and
+    covariance share %)], errors [(error of the variance share %, error of
+    the covariance share %)] in the rows' order (share_errors),
+    share_sum and cov_share_sum %, share_sum_chance % (sum_chance: the
+    spread of share_sum about 100 % that chance alone gives), residual_rms and
     split_err (largest |none - reference|). The variance share is
     sigma_block^2 / sigma_all^2; the covariance share cov(block, all) /
     sigma_all^2, which adds up to 100 % less the residual's part, where the
@@ -339,13 +415,16 @@ def table(runs, blocks=None):
     if split_err > SAME_ABS + 1e-6 * max(abs(v) for v in ref):
         raise ShareError(f"the split copy with nothing zeroed differs from the reference "
                          f"by up to {split_err:.4g} mV in a sample")
-    rows, var_sum, cov_sum = [], 0.0, 0.0
+    rows, errors, var_sum, cov_sum = [], [], 0.0, 0.0
+    n = len(ids)
     for b in blocks:
         v = [runs[b][i] for i in ids]
         s = sigma(v)
         c = covariance(v, ref)
         rows.append((b, statistics.mean(v), s, 100 * s * s / (s_all * s_all),
                      100 * c / (s_all * s_all)))
+        ev, ec = share_errors(s * s / (s_all * s_all), c / (s_all * s_all), n)
+        errors.append((100 * ev, 100 * ec))
         var_sum += s * s
         cov_sum += c
     resid = [runs["reference"][i] - m_zero - sum(runs[b][i] - m_zero for b in blocks)
@@ -355,20 +434,26 @@ def table(runs, blocks=None):
             "zero": (m_zero, s_zero), "rows": rows,
             "share_sum": 100 * var_sum / (s_all * s_all),
             "cov_share_sum": 100 * cov_sum / (s_all * s_all),
-            "residual_rms": rms, "split_err": split_err, "n": len(ids)}
+            "errors": errors,
+            "share_sum_chance": 100 * sum_chance([r[3] / 100 for r in rows], n),
+            "residual_rms": rms, "split_err": split_err, "n": n}
 
 
 def format_table(t):
     out = []
     w = max(len(b) for b, *_ in t["rows"]) + 2
-    out.append(f"{'block':<{w}}{'mean mV':>10}{'sigma mV':>10}{'var share %':>13}"
-               f"{'cov share %':>13}")
-    for b, m, s, sh, cs in t["rows"]:
-        out.append(f"{b:<{w}}{m:>+10.4f}{s:>10.4f}{sh:>13.1f}{cs:>13.1f}")
+    out.append(f"{'block':<{w}}{'mean mV':>10}{'sigma mV':>10}{'var share %':>13}{'+/-':>7}"
+               f"{'cov share %':>13}{'+/-':>7}")
+    for (b, m, s, sh, cs), (ev, ec) in zip(t["rows"], t["errors"]):
+        out.append(f"{b:<{w}}{m:>+10.4f}{s:>10.4f}{sh:>13.1f}{ev:>7.1f}{cs:>13.1f}{ec:>7.1f}")
     out.append(f"{'sum of shares':<{w}}{'':>10}{'':>10}{t['share_sum']:>13.1f}"
-               f"{t['cov_share_sum']:>13.1f}")
+               f"{'':>7}{t['cov_share_sum']:>13.1f}")
+    out.append(f"errors: 1 sigma from {t['n']} samples (err var = 2 sqrt(v (v - c^2)/(n - 1)), "
+               f"err cov = sqrt((v - c^2)/(n - 2)), v and c the two shares); chance alone "
+               f"spreads the variance shares' sum about 100 % by +/-{t['share_sum_chance']:.1f} %")
     m, s, lo, hi = t["all"]
-    out.append(f"all blocks: mean {m:+.4f} mV, sigma {s:.4f} mV, "
+    out.append(f"all blocks: mean {m:+.4f} mV, sigma {s:.4f} mV "
+               f"(+/-{100 * math.sqrt(1 / (2 * (t['n'] - 1))):.0f} %), "
                f"mean +/- 3 sigma {lo:+.3f} to {hi:+.3f} mV ({t['n']} samples)")
     zm, zs = t["zero"]
     out.append(f"control, every block zeroed: vos_mv {zm:+.3g} mV, sigma {zs:.3g} mV")
@@ -391,7 +476,7 @@ def main(argv=None):
     ap.add_argument("-j", "--jobs", type=int, default=3,
                     help="cores for each signoff sim; the runs go one after another")
     ap.add_argument("--keep-records", action="store_true",
-                    help="keep each sample's waveform record (about 23 MB a sample); "
+                    help="keep each sample's waveform record (about 3 MB a sample); "
                          "by default it is deleted once the run is read")
     ap.add_argument("--read-only", action="store_true",
                     help="simulate nothing; read the run folders already in --work")

@@ -34,7 +34,6 @@ The model is compiled from model/rakzdemod.va by OpenVAF into the run folder.
 import argparse
 import datetime
 import hashlib
-import importlib.util
 import math
 import os
 import re
@@ -585,11 +584,23 @@ LEAK_RUNS = {
     "g_floor2": (0, 0, 0, 100e3, 1, STEP2), "g_loi": (0, C_LEAK, 0, 100e3, 1, STEP)}
 
 
-def _leak_mod():
-    spec = importlib.util.spec_from_file_location("bench_leak_lr", ROOT / "benches" / "leak.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+def _board_value(name):
+    """The value of element `name` (e.g. Resp) of this sweep's board, board_lr.sp."""
+    for ln in (HERE / "board_lr.sp").read_text().splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0] == name:
+            return L.spice_number(f[3])
+    raise MeasureError(f"board_lr.sp: no value for {name}")
+
+
+def expected_injection(v_lo, f):
+    """LO line at INP on this sweep's board: v_lo through the 0.5 pF leak into the
+    sense line (its 1 nF in series with the electrode, R || C), values read from
+    board_lr.sp. (The leak bench itself takes its line from its deck's .ac.)"""
+    w = 2 * math.pi * f
+    z_el = 1 / (1 / _board_value("Resp") + 1j * w * _board_value("Cesp"))
+    z_line = 1 / (1j * w * _board_value("Ccp")) + z_el
+    return abs(v_lo * z_line / (z_line + 1 / (1j * w * C_LEAK)))
 
 
 def leak_figures(r, expected_injection):
@@ -660,7 +671,7 @@ def cmd_lo(a, setup):
                                "less that at 0.2 V in dB"]),
               ["lo_a_v", "vin_mv", "gain_db", "gain_vs_0p2_db"], amp_rows)
     # LO second harmonic: the leak bench's runs at each setting
-    inj = _leak_mod().expected_injection
+    inj = expected_injection
     settings = [("none", 1, 0.0, 0.0)] + [(mode, n, h, d) for mode, n in H2_MODES for d in H2_DEG
                                           for h in H2_PCT]
     jobs = {}

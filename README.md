@@ -38,7 +38,7 @@ and LO sweeps). The datasheet is `docs/datasheet.md`.
 | cell | what it is |
 |---|---|
 | `rkz_gm` | nfet_01v8 pair 48/0.5, R_DEG 2.81 kohm res_high_po (two 4.9 um units), two 30 uA sinks |
-| `rkz_quad` | bottom layer nfet_01v8_lvt 160/0.5 on LOI, top layer nfet_01v8 112/1 on LOQ |
+| `rkz_quad` | bottom layer nfet_01v8_lvt 160/0.5 on LOI, top layer nfet_01v8 112/1 on LOQ. The top layer departs from the specification, which names nfet_01v8_lvt for both layers: lvt top devices in weak inversion while they cross cost the Gilbert comparison 1.46 dB (design notes 2); listed in `signoff/pending` as `quad_top_layer` |
 | `rkz_load` | R_L 86.0 kohm res_high_po (ten 36.11 um stripes; 85.95 kohm at tt, kit model), pfet_01v8_lvt 600/4 bleeds carrying 74.5 % of a side's current at tt (84.2 % at ss, 61.7 % at ff: `make share`, schematic), 1 Mohm CM sense with 1 pF feed-forward |
 | `rkz_cmfb` | five-transistor OTA, 5 pF Miller caps from PG to OP and ON |
 | `rkz_ifcap` | six 12.85 pF MIM plates across the outputs |
@@ -89,17 +89,19 @@ bench fails below 55 deg (the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg a
 
 Recorded runs outside CI:
 - `make leak-mc SEED=7` (2026-12-22, extracted): the leak bench over 10 mismatch
-  samples at tt. 9 samples measured: rejection 42.4 to 55.8 dB, mean 50.8 dB,
-  mean - 3 sigma 36.5 dB (the channel's self-mixing offset -0.90 to +0.29 uV
-  against the Gilbert variant's 117.8 to 120.3 uV; static offsets up to 1.2 mV
-  drop out). Sample 70009 is a listed miss: the bench's repeatability there was
-  1.48 uV against its 1 uV floor limit, so it refused to measure (design notes,
-  note 16). The nominal run: 58.6 dB. This is the figure to set beside a measured
+  samples at tt. All 10 measured: rejection 43.6 to 63.2 dB, mean 52.4 dB,
+  mean - 3 sigma 34.4 dB (the channel's self-mixing offset -0.79 to +0.42 uV
+  against the Gilbert variant's 117.9 to 120.3 uV; static offsets up to 1.2 mV
+  drop out; the bench's repeatability 0.24 uV at most, against its 1 uV limit:
+  design notes, note 30). The nominal run: 72.8 dB, of which about 2 dB is the
+  bench's start-up floor (note 29). This is the figure to set beside a measured
   LO-to-RF isolation.
 - `make mc SEED=7`: the offset row's own 30 samples are the sign-off run's.
-- `make offset-shares SEED=7` (2026-12-21, schematic): rkz_load carries 97 % of
-  the offset variance, the followers 16.5 %, the top switch layer 9 % (design
-  notes, note 21).
+- `make offset-shares SEED=7` (2026-12-22, schematic, 30 samples): rkz_load carries
+  97 +/- 16 % of the offset variance (covariance share 88 +/- 8 %), the followers
+  16.5 +/- 5.9 % (10.8 +/- 7.4 %), the top switch layer 9.0 +/- 3.3 % (1.5 +/- 5.7 %);
+  the variance shares add up to 123 %, within the +/-19 % that 30 samples leave
+  (design notes, note 21).
 - `make crossings` (2026-12-22, extracted): each block's shortest bench at nine
   crossings of the specified ranges; every row met there; table in
   `docs/crossings.md`.

@@ -97,8 +97,9 @@ channel with the drawn core extracted ("extracted"). None is from a model.
 11. **Compression post script crashed on a stray file:** it sorted `comp*.dat`
     by the number in the name before counting them, so a file such as
     `comp_old.dat` raised a plain ValueError (a traceback, not a measured
-    failure). Found by the post-script tests; fix: it reads exactly comp0..comp7
-    and names any other `comp*.dat` as an error.
+    failure). Found by the post-script tests; fix: it reads exactly the deck's
+    runs (comp0..comp7 then, comp0..comp4 since note 28) and names any other
+    `comp*.dat` as an error.
 
 ## Known limits
 
@@ -213,9 +214,8 @@ see `docs/crossings.md`).
     uV in the nominal run), which sets the figure. Sample 70009 stays a listed miss:
     its two no-leak runs (25/75 ns and 20/60 ns steps) differ by 1.48 uV
     input-referred, above the bench's 1 uV floor limit, and the bench refuses to
-    measure it; the other samples' repeatability is 0.0002 to 0.65 uV. Not mended:
-    a finer tolerance for every run would cost the leak bench its CI time at three
-    corners; the limit is kept.
+    measure it; the other samples' repeatability is 0.0002 to 0.65 uV. Not mended
+    then; since note 30 every sample measures, with the limit kept.
 
 17. **The CMFB loop broken at VCMS by Tian's method.** The first cut broke the loop at
     VCMS with an L/C break, which takes the OTA gate's load off the R_CM divider.
@@ -254,21 +254,36 @@ see `docs/crossings.md`).
     centre of the output window at the compression row's corner): R_L carries
     (VDD - V_CM)/R_L, 4.7 uA at 1.62 V and 10.9 uA at 1.98 V.
 
-21. **Offset shares (design review R7).** `python3 tools/offset_shares.py --work
-    /tmp/shares/run` (`make offset-shares SEED=7` runs the same), schematic, tt,
-    30 samples, seed 7, 2026-12-21: one run a block with every other cell's
-    mismatch set to zero (`mismatch_factor=0` on its .subckt line in a copy of the
-    project), and two controls (everything zeroed: no spread; nothing zeroed: the
-    same 30 samples as the unmodified project). All blocks: sigma 0.497 mV, mean
-    +/- 3 sigma -1.51 to +1.48 mV. Share of the variance (sigma_block^2 /
-    sigma_all^2), and beside it the covariance share that adds up to 100 %:
-    rkz_load (R_L, bleeds, R_CM) 97 % / 88 % (sigma 0.49 mV); the followers
-    16.5 % / 10.8 % (0.20 mV); the top switch layer 9 % / 1.5 % (0.15 mV); the gm
-    stage 0.1 %; the bottom layer, rkz_cmfb and the bias 0. The variance shares add
-    up to 123 %: with 30 samples the independent blocks' draws happen to be
-    correlated by -0.1 to -0.2 (within chance), and each sigma is known to about
-    +/-26 %. The budget's order holds: the bleeds' DC mismatch dominates; the input
-    pair's and the bottom layer's mismatch leave no DC (commutated to 100 kHz).
+21. **Offset shares (design review R7, R21).** `python3 tools/offset_shares.py --work
+    FOLDER --seed 7 -j 2` (`make offset-shares SEED=7` runs the same with -j 3),
+    schematic, tt, 30 samples, seed 7, 2026-12-22, the offset bench as cut in note 28
+    (0.4 ms a sample; 622 s for the ten runs of 30 samples): one run a block with every
+    other cell's mismatch set to zero (`mismatch_factor=0` on its .subckt line in a copy
+    of the project), and two controls (everything zeroed: sigma 0; nothing zeroed: the
+    same 30 samples as the unmodified project, largest difference 0). All blocks: sigma
+    0.497 mV (+/-13 %), mean +/- 3 sigma -1.51 to +1.47 mV. Each share is the variance
+    share (sigma_block^2 / sigma_all^2), then the covariance share, which adds up to
+    100 % where the blocks add up; errors 1 sigma from the 30 samples:
+    rkz_load (R_L, bleeds, R_CM) 97 +/- 16 % / 88 +/- 8 % (sigma 0.49 mV); the followers
+    16.5 +/- 5.9 % / 10.8 +/- 7.4 % (0.20 mV); the top switch layer 9.0 +/- 3.3 % /
+    1.5 +/- 5.7 % (0.15 mV); the gm stage 0.1 % / -0.6 +/- 0.6 %; the bottom layer,
+    rkz_cmfb and the bias 0. The variance shares add up to 122.7 %: with independent
+    blocks, chance alone spreads that sum about 100 % by +/-19 % (1 sigma) at 30
+    samples, through the blocks' sample cross-correlations (each about +/-1/sqrt(29)),
+    so 122.7 % is 1.2 sigma from 100 %. The covariance shares add up to 99.4 %; the
+    non-additive residual is 1.9 % of sigma. A variance share's error is
+    2 sqrt(v (v - c^2)/(n - 1)), a covariance share's sqrt((v - c^2)/(n - 2)), v and c
+    the two shares as fractions: the +/-26 % of a lone variance from 30 samples does not
+    apply to a share, whose numerator and denominator come from the same draws. A Monte
+    Carlo of 20,000 sets of 30 normal samples (run while writing the tool) matched both
+    formulas within 2 %; the tool's docstring holds the derivation and its test repeats
+    a smaller Monte Carlo. The shares equal the 2026-12-21 run's (old offset deck) to
+    the printed digit. The budget's order holds: the bleeds' DC mismatch dominates; the
+    input pair's and the bottom layer's mismatch leave no DC (commutated to 100 kHz).
+    Met on the way: the tool's copies of the project leave out build/, but every
+    simulation loads the configuration's compiled model (`[spice] osdi`), so every run
+    failed ("there is no file build/model/rakzdemod.osdi"). Fix: the copies carry the
+    files that the configuration's osdi list names, and fail when one is missing.
 
 22. **A planted fault that the bench could not measure.** The first circuit fault
     exchanged the CMFB OTA's inputs. In a copy with it, the common-mode loop is
@@ -326,5 +341,156 @@ see `docs/crossings.md`).
     model it leaves about -0.33 mV of DC on the LOI differential, which breaks the
     commutation's half-period symmetry and gives -0.11 uV of "self-mixing" (falling
     to 4e-5 uV read over 8.5 to 10.5 ms; tools/longrec, 2026-12-22). It makes the
-    leak figure conservative, not optimistic. Not changed, and not measured on the
-    transistors.
+    leak figure conservative, not optimistic. Then not changed, and not measured on
+    the transistors; note 29 measures it on the transistors and takes it out.
+
+## Sign-off runs cut to their measurements (design review R18 to R23)
+
+28. **Benches longer than their measurements (design review R18).** A clean clone's
+    `.ci/run` ended SIGNOFF FAIL: the leak bench at ss was stopped at signoff's 30-minute
+    run limit after eight of its nine 2.5 ms transients (27 and 28 min at tt and ff);
+    compression at ss took 22 min, demod 6 to 7, each offset sample 4 to 5, the whole
+    run 62 min on 8 cores. Cause: every long bench ran 2.5 ms (offset 3 ms) records read
+    from 0.5 ms, where its measurement needs a few hundred microseconds after the
+    operating point; the model bench's .dc sweeps were slow for a reason of their own
+    (below). What settles, from the operating point: the bias in 3 us (startup bench),
+    the IF pole in about 12 us (13 to 14 kHz), the CMFB faster (crossover near
+    300 kHz); the pins' 1 nF into 1 Mohm (1 ms) start at their operating point, and every
+    generator starts at its mean (review R2), so they leave only a slow drift. The gain
+    row keeps the specification's 2 ms record (gain bench unchanged). Each bench now
+    runs (all extracted core, the other blocks schematic; old against new in the same
+    bench at one corner, `signoff sim signoff/rakzdemod.toml BENCH --corner C`,
+    2026-12-22, old decks run from a clone of the last commit, this machine shared by
+    four workers, so times are loaded wall times):
+
+    | bench, corner | runs now (was) | window | figure old / new | time old / new |
+    |---|---|---|---|---|
+    | compression, ss | 5 x 1.25 ms, generator 10, 80, 100, 120, 140 mV (8 x 2.5 ms) | 0.25..1.25 ms: one 1 kHz period, 101 of the carrier, 50 of the LO | p1db_mv 62.3760 / 62.3761, gain_small_db 20.6054 / 20.6054 | 496 / 139 s |
+    | demod, tt | 2 x 0.75 ms (2 x 2.5 ms) | 0.25..0.75 ms: 25 LO, 50 carrier periods | gain_vv 10.2453 / 10.2455 | 145 / 49 s |
+    | offset, tt, 30 samples | 1 x 0.4 ms a sample (1 x 3 ms) | DC 0.1..0.2 ms; gain 0.3..0.4 ms | mean +/- 3 sigma -1.921..+2.000 / -1.920..+1.998 mV | 78 / 12 s a sample (median) |
+    | leak, tt | 2 x 1.25 ms gain, 7 x 0.4 ms DC (9 x 2.5 ms) | gain 0.25..1.25 ms; DC 0.2..0.4 ms | note 29 | 705 / 149 s |
+    | model, tt | held sweeps at 5 mV (2.5 mV), two decks side by side | - | gain_err_db 0.0003 / 0.0002 | 253 / 80 s |
+
+    - compression: the IF stays at 1 kHz (at a higher IF the 13 kHz IF pole would
+      shrink the output swing that sets the 1 dB point: 0.8 % less swing at 2 kHz,
+      3.7 % at 4 kHz). The five amplitudes keep every bracket a known 1 dB point used
+      (ss: 80/100 mV; the 1.62 V crossings' 55.5 to 87.1 mV: 80/100, 100/120,
+      120/140) and drop 40, 170 and 200 mV, which no interpolation used; the post
+      script now refuses a 1 dB point under the second amplitude, so no interpolation
+      spans the small-signal run. On the old records the 1 dB point read from 0.15 ms
+      is within 4e-7 of the 0.5..2.5 ms figure, from 0.1 ms within 5e-5. The old
+      records re-read over the new window give 62.3761010 mV, the new deck 62.3761008
+      mV: the whole change is the window's. Node extremes at the run nearest the 1 dB
+      point (review R8) within 0.3 mV; bleed V_SD 0.081195 V both. The crossing
+      sslow_162_m10 with the new deck: 55.505 mV (docs/crossings.md: 55.5), 0.36 mV
+      above the 80 mV run's pin amplitude: still bracketed, with a thin margin; a
+      design change that takes it lower makes the bench refuse, and the remedy is a
+      sixth amplitude at 60 mV. The straight line over the 13.8 mV (pins) bracket reads
+      the 1 dB point about 0.5 mV low (cubics through the old eight points: 62.86 to
+      62.92 mV), the same bracket as before, so conservative.
+    - demod: the drift of the pins' 1 ms networks starts alike in both runs and
+      cancels in the step: on the old records windows from 0.1 to 1.5 ms give 10.2451
+      to 10.2461 V/V; the old records re-read over 0.25..0.75 ms give 10.2455515, the
+      new deck 10.2455500. New deck at ss / ff: 10.7162 / 9.2534 V/V.
+    - offset: the LO runs alone to 0.2 ms, DC over 0.1..0.2 ms; then the synchronous
+      100 kHz excitation starts at its mean (0.2 ms is 20 of its periods, so it stays
+      in phase with sgn(LOI)*sgn(LOQ)) and the sample's gain is the step of the output
+      DC to 0.3..0.4 ms over the step of the signed in-phase input, read as the demod
+      bench reads it (review R3). The output DC settles with 11 us; on sample 70001
+      (+12.04 mV at the output) the 0.1..0.2 ms mean lies 0.14 uV from the 0.5..1.5 ms
+      one (0.01 uV at the input). The DC step is within 5e-6 of its final value
+      0.14 ms after the excitation starts. The synchronous gain is 0.071 % above the
+      1 kHz-IF gain (nominal 10.2743 against 10.2670 V/V: the IF pole's loss at
+      1 kHz), so every sample moves by at most 1.4 uV (largest 70023: +1.63682 /
+      +1.63546 mV), under the 0.01 mV print step. The last sign-off printed -1.95 to
+      +2.01 mV; the old deck run today gives -1.92 to +2.00 mV, so that difference is
+      the tree's since then, not the new deck's.
+    - model: under the kit's HSPICE compatibility (`ngbehavior=hsa`, with which signoff
+      runs every deck and the model bench its own) ngspice runs its whole
+      operating-point ladder, gmin stepping, at every .dc point (697 gmin steppings in
+      one held log, about 0.37 s a point; the same deck without hsa runs a state in
+      4 s). Fix: the held sweeps at 5 mV (61 + 25 points a state, three inside GM's
+      +/-5 mV), and the four states in two decks run side by side. On the tt records
+      VL moves 0.11 % with the coarser sweep (271.85 / 271.57 mV), GM 0.002 %, VOL
+      1.1313 / 1.1312 V; the model's and the transistors' gains 20.229 dB both.
+      hsa kept: the held runs see the netlist as every bench does.
+
+29. **The leak bench's LO start-up residue, on the transistors (R18, note 27).** The
+    channel's offset in the old deck moved with the window read: -0.140 uV over
+    0.5..2.5 ms, -0.189 over 0.5..1.5, -0.233 over 0.25..1.25 (the same records), so a
+    shorter run would have changed the figure. Cause: each LO pin is its generator
+    through 1 nF into the pin's own 1 Mohm, and a sine that starts at zero leaves that
+    high-pass a DC residue of about A_LO/(w x 1 ms) (0.6 mV a pin at 50 kHz; -1.2 mV on
+    the LOI differential at 0.05 ms) decaying over about 1 ms. It skews the
+    commutation's duty, whose 50 kHz part mixes the LOQP leak's own line to DC. The
+    windows fit offset = a + b x (mean of exp(-t/1 ms) over the window), a = -0.034 uV,
+    b = -0.404 uV (predicted for 0.5..2.5 ms: -0.140, measured -0.140): -0.106 uV of the
+    old -0.140 uV, which set the old 58.6 dB, was this residue. Fix: every LO generator
+    starts late in phase by its pin's lead, so each pin starts in its periodic steady
+    state. The deck finds the leads in two short pre-runs a mode (40..75 us): a pin's
+    mean over its third LO period less its level (VLOB, VLOT) is -a x lead for a
+    generator of peak a, the second pre-run corrects the first's phases; the board's own
+    sine is read back from the source (`alter`) and given that phase. Leads at tt: 0.17
+    to 0.19 deg at 50 kHz, 0.08 to 0.10 deg at 100 kHz. An .ac at the operating point
+    gave leads about 10 % short (the switches' gates load the pins differently while they
+    switch) and was dropped. The residue on the LOI differential falls from 1.2 mV to
+    under 1 uV. Left: a slow drift of the channel's offset over about 1 ms (LOQP leak
+    -0.0261 uV over 0.1..0.2 ms to -0.0292 uV over 0.7..0.8 ms), not the LO pins'
+    (their residue is 1000 times smaller), not traced to its node (most likely the
+    input network's own start under the leak's line). Read over 0.2..0.4 ms the
+    channel's offset is therefore about 0.007 uV smaller in magnitude than settled:
+    the nominal rejection reads about 72.8 dB against about 71 dB settled, the bench's
+    start-up floor on that figure (limit 20 dB, stretch 30 dB). Under mismatch the
+    channel's offsets (-0.79 to +0.42 uV) stand far above it.
+    Old against new, tt, `signoff sim signoff/rakzdemod.toml leak --corner tt`,
+    2026-12-22 (old deck from a clone of the last commit, gear, 9 x 2.5 ms; new deck
+    trapezoidal, note 30): gain_channel_db 20.2289 / 20.229, gain_gilbert_db 21.1092 /
+    21.1093, floor_uv 5.2e-5 / 2.0e-5, offset_gilbert_uv 119.078 / 119.077,
+    offset_loip_uv -0.0159 / -0.0114, offset_loqp_uv -0.1399 / -0.0274,
+    offset_channel_uv -0.140 / -0.027, rejection_db 58.60 / 72.76; 302 k / 71 k points
+    written; 705 / 149 s. The channel offset and the rejection differ on purpose (the
+    residue above); every other figure agrees to print precision. New deck at ss / ff:
+    rejection 72.72 / 72.06 dB, the Gilbert gap at ff 0.9775 dB (note 15's 0.977).
+
+30. **Every leak sample measured (design review R22).** `make leak-mc SEED=7` refused
+    sample 70009 (note 16): repeatability 1.48 uV against the bench's 1 uV limit.
+    Cause: under mismatch a switching run's output DC moves with the time step as about
+    h^2, by a coefficient that the sample's asymmetry sets (in the nominal channel the
+    halves' errors cancel). On a mismatch sample drawn in a copy of the nominal run deck
+    (Gilbert variant, no leak, read over 0.1..0.3 ms against a 10 / 30 ns run,
+    input-referred): gear at 75 ns -0.70 uV, at 60 ns -0.38, at 37.5 ns +0.02; gear with
+    trtol = 1 or reltol = 1e-6 at 75 ns -1.19 / -1.21 uV (no better); trapezoidal at
+    75 ns -0.12, at 60 ns -0.02 uV. The error stays constant over the run (the 75/60 ns
+    difference -0.31 to -0.35 uV from 0.25 to 2.5 ms): a truncation error of the
+    integration, not a settling. Fix: trapezoidal integration in the leak deck (reltol
+    1e-5, vntol 1e-8 and the steps kept), for fewer points; the 1 uV limit kept.
+    `make leak-mc SEED=7` (extracted, tt, 2026-12-22, post logs 17:07 to 17:15 UTC,
+    three samples at once, 610 s): all 10 samples measured, repeatability 1.4e-5 to
+    0.244 uV (70009: 0.156 uV), rejection 43.56 to 63.22 dB, worst 43.56, mean 52.39,
+    mean - 3 sigma 34.35 dB (before: 9 of 10, worst 42.40, mean 50.84, mean - 3 sigma
+    36.51). The samples' static offsets and gains agree with the earlier record
+    (70001: 1167.85 against 1167.77 uV): the same draws.
+
+31. **The leak bench's expected injection from the simulated network (R23).** The
+    post script held its own copy of the board (620 kohm || 4.7 nF, 1 nF, 0.5 pF) to
+    compute the line it expected at INP, so another electrode network was refused
+    ("injection not within a factor 2"). Fix: the deck runs an .ac of the leaking pin's
+    generator at that mode's LO frequency and operating point with 0.5 pF from that
+    pin and prints the line on INP - INN per volt on the pin; the post script expects
+    that times the pin's own line in the run. At tt 5.966e-4 V/V at 50 kHz, 5.956e-4 at
+    100 kHz (the closed form gave 6.06e-4: it left out the pin's load and the tissue
+    path to INN). Tests: the deck's .ac block as it stands in benches/leak.sp, run on
+    the board with a stub chip (tests/cases/leak_stub_chip.sp), equals the nodal
+    solution of the same network to 1e-3 for the board's electrodes and for 5 Mohm ||
+    200 pF (4.9 times the line); another electrode's lines measure against their own
+    .ac and are refused against the board's; a missing, garbled, zero or misnamed .ac
+    value fails, and a missing injection still fails. The model's long record
+    (tools/longrec) keeps a closed form of its own, its values read from its own
+    board (tools/longrec/board_lr.sp).
+
+32. **Runs named by a machine folder (design review R19).** The datasheet named each
+    sign-off run by the scratch folder it ran in (a path of one machine). Fix:
+    tools/datasheet.py names a run by its configuration, signoff's version, its date
+    and its commit (the report's, else that of the git checkout whose build/signoff
+    holds the run, with a word when tracked files there differ from it); no machine
+    path in any tracked file.

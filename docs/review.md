@@ -1,8 +1,8 @@
 # rakzdemod review table
 
 The plan's design review found ten faults (R1 to R10), the review of the first
-cut seven more (R11 to R17), and a second reading of the plan one case (S1, at
-the end). Each row names what in this project answers it and the figure or test
+cut seven more (R11 to R17), the review of the signed channel six (R18 to R23, in
+their own table), and a second reading of the plan one case (S1, at the end). Each row names what in this project answers it and the figure or test
 that shows it closed, or says "open" and why. Figures are from ngspice 45 via
 `signoff sim` (December 2026); R1 to R10 from the first cut's schematic, R11 on
 from the channel with the drawn core extracted unless a figure says "schematic".
@@ -27,6 +27,21 @@ None is from the model; R5 is the model's own row.
 | R15 | decks repeat whole runs | compression, leak and cmfb as ngspice control loops over what changes, one save list each | the first cut's cells (with the inner nets named at the core's level) through the old and the new decks, schematic: compression at `sslow_162_m10` 41.15 mV both; leak at ff channel / Gilbert gain 19.129 / 20.124 dB and rejection 58.837 dB both; the cmfb deck also changed its method (Tian's, S1): 80.3 deg at tt against 80.9 deg; `tests/test_benchio.py` expands the loops and checks every file the scripts read | closed |
 | R16 | the bleeds' share is not shown | `benches/share.sp`, `make share` (schematic operating point) | 74.5 % at tt, 84.2 % at ss, 61.7 % at ff; README block table; why it moves: design notes, note 20 | closed (within 5 points at tt) |
 | R17 | p1db misses at a passives crossing | bleeds 600/4, R_DEG 2.81 kohm (design notes, note 12); the case is the row p1db_crossings of `crossings/crossings.toml` | 55.5 mV at slow transistors with low res and cap, 1.62 V, -10 C (extracted; 41.2 mV in the first cut) | closed |
+
+## Review of the signed channel
+
+Figures from `signoff sim` runs of 2026-12-22 on the extracted core (design notes,
+notes 28 to 32), and from the clean-clone `.ci/run` that the README's test section
+names.
+
+| # | fault | fix in the project | shown by | state |
+|---|---|---|---|---|
+| R18 | CI fails on a clean clone at signoff's 30-minute run limit (leak 9 x 2.5 ms, compression 8 x 2.5 ms, offset 3 ms a sample) | each run only as long as its measurement needs: leak 2 x 1.25 ms gain runs and 7 x 0.4 ms DC runs with the LO pins started in steady state; compression 5 x 1.25 ms; demod 2 x 0.75 ms; offset 0.4 ms a sample (synchronous gain); model bench's held sweeps at 5 mV in two decks; the gain bench keeps its 2 ms record | old against new at one corner (design notes, note 28): p1db 62.3760 / 62.3761 mV (ss), demod 10.2453 / 10.2455 V/V (tt), offset 30 samples -1.921..+2.000 / -1.920..+1.998 mV (tt), leak gains and Gilbert offset to print precision (tt); the leak rejection 58.60 / 72.76 dB on purpose (note 29: the old figure held the LO pins' start-up residue); run times leak 705 / 149 s, compression 496 / 139 s, offset 78 / 12 s a sample; the whole `.ci/run` time in the README | closed |
+| R19 | the datasheet names its runs by a machine folder | tools/datasheet.py names each run by configuration, signoff version, date and commit | `tests/test_datasheet.py`: a run in a git checkout is named by its commit (and says when tracked files differ), one outside a checkout says "commit not known", and neither page holds the folder's path; no machine path in a tracked file | closed |
+| R20 | the quad departs from the specification without saying so | the README's block table and `signoff/pending` (key `quad_top_layer`, copied into the datasheet) state the nfet_01v8 top layer and why (design notes 2) | the pending row, printed by every sign-off run | open: the lvt top layer with its own replica is not tried yet |
+| R21 | offset shares that add to 122 % | `tools/offset_shares.py` prints each share with its 1 sigma error and the spread of the shares' sum that chance leaves | 97 +/- 16 %, 16.5 +/- 5.9 %, 9.0 +/- 3.3 %: sum 122.7 %, 1.2 sigma from 100 % (+/-19 %); covariance shares 99.4 % (design notes, note 21); `tests/test_offset_shares.py` checks the formulas against a seeded Monte Carlo | closed |
+| R22 | under mismatch the leak bench refuses a sample | trapezoidal integration in the leak deck (gear's truncation error moved a sample's DC with the step as about h^2); the 1 uV limit kept | `make leak-mc SEED=7`: all 10 samples measured, repeatability at most 0.244 uV (70009: 0.156 against 1.48 uV), mean - 3 sigma 34.35 dB (design notes, note 30) | closed for the measurement; the fall under mismatch is for the clocked LO |
+| R23 | the leak post script keeps its own copy of the board | the deck's .ac of the leaking pin's line to INP - INN at the run's operating point; the post script expects that times the pin's line | `tests/test_leak_post.py`: the deck's .ac block on a stub chip equals the nodal solution for two electrode networks; a changed electrode measures; a missing or garbled .ac value and a missing injection fail (design notes, note 31) | closed |
 
 ## Second reading of the plan
 
