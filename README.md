@@ -60,7 +60,7 @@ crossings, the model and its long records, open items).
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | gain | 18 to 22 dB | 20.23 | 20.61 | 19.35 | extracted core (A) |
-| leak | >= 20 dB | 58.60 | 58.70 | 58.58 | extracted core (A) |
+| leak | >= 20 dB | 72.76 | 72.72 | 72.06 | extracted core (A) |
 | offset | -5 to 5 mV, mean +/- 3 sigma of 30 samples | -1.95 to +2.01 | - | - | extracted core (A) |
 | p1db | >= 50 mV (ss only) | - | 62.38 | - | extracted core (A) |
 | idd | <= 180 uA (tt only) | 131.15 | (128.78) | (134.42) | extracted core (A) |
@@ -69,7 +69,7 @@ crossings, the model and its long records, open items).
 | demod_tt | 7.943 to 12.589 V/V (tt only) | 10.25 | (10.72) | (9.25) | extracted core (A) |
 | demod | 7.943 to 12.589 V/V | 10.25 | 10.72 | 9.25 | extracted core (A) |
 | model_agree | -0.5 to 0.5 dB | 0.00 | -0.04 | 0.03 | model vs extracted core (A) |
-| leak_stretch (stretch) | >= 30 dB | 58.60 | 58.70 | 58.58 | extracted core (A) |
+| leak_stretch (stretch) | >= 30 dB | 72.76 | 72.72 | 72.06 | extracted core (A) |
 | noise (stretch) | <= 5 uVrms | 3.90 | 3.89 | 4.04 | extracted core (A) |
 | core_gain (`signoff/core.toml`) | 18 to 22 dB | 20.23 | 20.61 | 19.35 | extracted core (B) |
 
@@ -96,7 +96,8 @@ Recorded runs outside CI:
   design notes, note 30). The nominal run: 72.8 dB, of which about 2 dB is the
   bench's start-up floor (note 29). This is the figure to set beside a measured
   LO-to-RF isolation.
-- `make mc SEED=7`: the offset row's own 30 samples are the sign-off run's.
+- `make mc SEED=7`: the offset bench over 30 mismatch samples of seed 7 (samples
+  70001 to 70030; the sign-off run draws its own 30, samples 1 to 30).
 - `make offset-shares SEED=7` (2026-12-22, schematic, 30 samples): rkz_load carries
   97 +/- 16 % of the offset variance (covariance share 88 +/- 8 %), the followers
   16.5 +/- 5.9 % (10.8 +/- 7.4 %), the top switch layer 9.0 +/- 3.3 % (1.5 +/- 5.7 %);
@@ -136,6 +137,17 @@ tests, the core's GDS from its scripts, then `signoff run` on each configuration
 in `signoff/` (the drawn core, then the channel):
 
     make test
+
+Its time: `.ci/run` on a clean clone (`git clone`, empty HOME, 8 cores, nothing else
+running; commit b391156, 2026-12-22) took 10 min 20 s of wall time and 52 min of CPU
+time, SIGNOFF PASS for both configurations. Inside it the channel's spec check took
+348 s (52 bench runs, 2,533 s of runs side by side), its planted faults 151 s, the
+core's configuration about 2 min. The longest single bench run was compression at ss,
+221 s (then leak at ss 165 s, startup at ff 158 s, the model bench at tt 144 s); each
+run's time is the span of its run folder's files. On a 2-core machine of this speed
+the same CPU time gives about 30 min; on one that runs each simulation three times
+slower (as the host of an earlier CI run did) about 80 to 90 min, under CI's 120.
+What each bench runs and why it is long enough: design notes, note 28.
 
 Also: `make leak` (both modes' offsets and the ratio), `make mc SEED=7` (offset
 bench, 30 mismatch samples), `make leak-mc SEED=7` (leak bench, 10 mismatch

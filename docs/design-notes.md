@@ -402,9 +402,10 @@ see `docs/crossings.md`).
       0.14 ms after the excitation starts. The synchronous gain is 0.071 % above the
       1 kHz-IF gain (nominal 10.2743 against 10.2670 V/V: the IF pole's loss at
       1 kHz), so every sample moves by at most 1.4 uV (largest 70023: +1.63682 /
-      +1.63546 mV), under the 0.01 mV print step. The last sign-off printed -1.95 to
-      +2.01 mV; the old deck run today gives -1.92 to +2.00 mV, so that difference is
-      the tree's since then, not the new deck's.
+      +1.63546 mV), under the 0.01 mV print step. (These are `make mc`'s samples,
+      seed 7, 70001 to 70030; the sign-off run draws its own 30, samples 1 to 30: the
+      clean-clone run of the new deck gives -1.9501 to +2.0108 mV there, the last
+      sign-off with the old deck -1.95 to +2.01 mV.)
     - model: under the kit's HSPICE compatibility (`ngbehavior=hsa`, with which signoff
       runs every deck and the model bench its own) ngspice runs its whole
       operating-point ladder, gmin stepping, at every .dc point (697 gmin steppings in
@@ -451,6 +452,10 @@ see `docs/crossings.md`).
     written; 705 / 149 s. The channel offset and the rejection differ on purpose (the
     residue above); every other figure agrees to print precision. New deck at ss / ff:
     rejection 72.72 / 72.06 dB, the Gilbert gap at ff 0.9775 dB (note 15's 0.977).
+    `make crossings` with the new decks (2026-12-22, 8 min on 7 jobs): leak rejection
+    72.1 to 73.2 dB at the four 1.62 V crossings (58.3 to 59.1 dB with the old deck),
+    the Gilbert gap 0.83 to 0.97 dB as before; every other figure of docs/crossings.md
+    (compression and demod with their new decks too) equal to its printed digit.
 
 30. **Every leak sample measured (design review R22).** `make leak-mc SEED=7` refused
     sample 70009 (note 16): repeatability 1.48 uV against the bench's 1 uV limit.

@@ -36,7 +36,7 @@ names.
 
 | # | fault | fix in the project | shown by | state |
 |---|---|---|---|---|
-| R18 | CI fails on a clean clone at signoff's 30-minute run limit (leak 9 x 2.5 ms, compression 8 x 2.5 ms, offset 3 ms a sample) | each run only as long as its measurement needs: leak 2 x 1.25 ms gain runs and 7 x 0.4 ms DC runs with the LO pins started in steady state; compression 5 x 1.25 ms; demod 2 x 0.75 ms; offset 0.4 ms a sample (synchronous gain); model bench's held sweeps at 5 mV in two decks; the gain bench keeps its 2 ms record | old against new at one corner (design notes, note 28): p1db 62.3760 / 62.3761 mV (ss), demod 10.2453 / 10.2455 V/V (tt), offset 30 samples -1.921..+2.000 / -1.920..+1.998 mV (tt), leak gains and Gilbert offset to print precision (tt); the leak rejection 58.60 / 72.76 dB on purpose (note 29: the old figure held the LO pins' start-up residue); run times leak 705 / 149 s, compression 496 / 139 s, offset 78 / 12 s a sample; the whole `.ci/run` time in the README | closed |
+| R18 | CI fails on a clean clone at signoff's 30-minute run limit (leak 9 x 2.5 ms, compression 8 x 2.5 ms, offset 3 ms a sample) | each run only as long as its measurement needs: leak 2 x 1.25 ms gain runs and 7 x 0.4 ms DC runs with the LO pins started in steady state; compression 5 x 1.25 ms; demod 2 x 0.75 ms; offset 0.4 ms a sample (synchronous gain); model bench's held sweeps at 5 mV in two decks; the gain bench keeps its 2 ms record | old against new at one corner (design notes, note 28): p1db 62.3760 / 62.3761 mV (ss), demod 10.2453 / 10.2455 V/V (tt), offset 30 samples of seed 7 -1.921..+2.000 / -1.920..+1.998 mV (tt), the sign-off's own 30 -1.95..+2.01 / -1.9501..+2.0108 mV, leak gains and Gilbert offset to print precision (tt); the leak rejection 58.60 / 72.76 dB on purpose (note 29: the old figure held the LO pins' start-up residue); run times leak 705 / 149 s, compression 496 / 139 s, offset 78 / 12 s a sample; the whole `.ci/run` time in the README | closed |
 | R19 | the datasheet names its runs by a machine folder | tools/datasheet.py names each run by configuration, signoff version, date and commit | `tests/test_datasheet.py`: a run in a git checkout is named by its commit (and says when tracked files differ), one outside a checkout says "commit not known", and neither page holds the folder's path; no machine path in a tracked file | closed |
 | R20 | the quad departs from the specification without saying so | the README's block table and `signoff/pending` (key `quad_top_layer`, copied into the datasheet) state the nfet_01v8 top layer and why (design notes 2) | the pending row, printed by every sign-off run | open: the lvt top layer with its own replica is not tried yet |
 | R21 | offset shares that add to 122 % | `tools/offset_shares.py` prints each share with its 1 sigma error and the spread of the shares' sum that chance leaves | 97 +/- 16 %, 16.5 +/- 5.9 %, 9.0 +/- 3.3 %: sum 122.7 %, 1.2 sigma from 100 % (+/-19 %); covariance shares 99.4 % (design notes, note 21); `tests/test_offset_shares.py` checks the formulas against a seeded Monte Carlo | closed |
