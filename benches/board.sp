@@ -20,6 +20,9 @@
 *   loi_dc, loq_dc      the on-chip DC level of that pair (read from the run's own .op)
 *   loi_sgn, loq_sgn    +1 or -1: the held switch state; 0: held at the crossing
 *   cc_loi, cc_loq  leak capacitance from LOIP (or LOQP) onto INP (0.5 pF in the leak bench)
+*   loip_ph, loin_ph, loqp_ph, loqn_ph  start phase of each LO generator's sine, in
+*                 degrees added to its own (0 but in the leak bench, which starts each
+*                 pin in its steady state: benches/leak.sp)
 *
 * Phases: LOIP = +sin, LOIN = -sin (0/180 deg); LOQP = +cos, LOQN = -cos (90/270 deg).
 * Every generator starts at its mean (review R2): cosine by a delay of 3T/4 and
@@ -31,7 +34,7 @@
 + exc_a=50u exc_f=100k exc_td=0 re=60 gen_a=0 gen_f=101k gen_td=0
 + lo_a=0.2 loi_f=50k loq_f=50k
 + loi_hold=0 loq_hold=0 loi_dc=0 loq_dc=0 loi_sgn=1 loq_sgn=1
-+ cc_loi=0 cc_loq=0
++ cc_loi=0 cc_loq=0 loip_ph=0 loin_ph=0 loqp_ph=0 loqn_ph=0
 
 * --- excitation: push-pull current driver, 1 Mohm || 10 pF output each side, CM 0.9 V
 Vcm   cm 0 0.9
@@ -71,10 +74,10 @@ Ccp   ep INP 1n
 Ccn   en INN 1n
 
 * --- LO generators: 1 kohm source, 1 nF to the pin; held pairs are DC-driven, 1 nF bypassed
-Vloip gip 0 SIN({loi_hold*(loi_dc+loi_sgn*lo_a)} {(1-loi_hold)*lo_a} {loi_f} 0)
-Vloin gin 0 SIN({loi_hold*(loi_dc-loi_sgn*lo_a)} {-(1-loi_hold)*lo_a} {loi_f} 0)
-Vloqp gqp 0 SIN({loq_hold*(loq_dc+loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.75/loq_f})
-Vloqn gqn 0 SIN({loq_hold*(loq_dc-loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.25/loq_f})
+Vloip gip 0 SIN({loi_hold*(loi_dc+loi_sgn*lo_a)} {(1-loi_hold)*lo_a} {loi_f} 0 0 {loip_ph})
+Vloin gin 0 SIN({loi_hold*(loi_dc-loi_sgn*lo_a)} {-(1-loi_hold)*lo_a} {loi_f} 0 0 {loin_ph})
+Vloqp gqp 0 SIN({loq_hold*(loq_dc+loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.75/loq_f} 0 {loqp_ph})
+Vloqn gqn 0 SIN({loq_hold*(loq_dc-loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.25/loq_f} 0 {loqn_ph})
 Rsip  gip sip 1k
 Rsin  gin sin 1k
 Rsqp  gqp sqp 1k

@@ -15,11 +15,12 @@
 * A_LO/(w x 1 ms) (0.6 mV at 50 kHz), decaying over about 1 ms, which skews the
 * commutation and mixes the leak's own line to DC (on 2.5 ms runs read from 0.5 ms it
 * added -0.1 uV to the channel's offset). So each generator starts late in phase by
-* its pin's lead, found in two short pre-runs a mode: a pin's mean over its third LO
-* period less its level (VLOB, VLOT) is -a x lead for a generator of peak a; the
-* second pre-run corrects the first's phases. The LO differentials then carry under
-* 2 uV of residue instead of 1.2 mV. (An .ac at the operating point gives leads about
-* 10 % short: the switches' gates load the pins differently while they switch.)
+* its pin's lead (the board's loip_ph .. loqn_ph), found in two short pre-runs a mode:
+* a pin's mean over its third LO period less its level (VLOB, VLOT) is -a x lead for a
+* generator of peak a; the second pre-run corrects the first's phases. The LO
+* differentials then carry under 2 uV of residue instead of 1.2 mV. (An .ac at the
+* operating point gives leads about 10 % short: the switches' gates load the pins
+* differently while they switch.)
 *
 * Integration: trapezoidal. Under mismatch the DC of a switching run moves with the
 * time step as about h^2; with gear (order 2) at 75 ns a sample's Gilbert DC stood
@@ -54,11 +55,12 @@
 .include $ROOT/benches/board.sp
 .include $ROOT/cells/rkz_core.sp
 .include $ROOT/cells/rakzdemod.sp
-.param exa=0 cci=0 ccq=0 lif=50k lqh=0 lqdc=0
+.param exa=0 cci=0 ccq=0 lif=50k lqh=0 lqdc=0 ph1=0 ph2=0 ph3=0 ph4=0
 Vdd vdd 0 {vdd}
 xdut vdd 0 inp inn loip loin loqp loqn outp outn rakzdemod
 xb inp inn loip loin loqp loqn outp outn rkz_board exc_a={exa} exc_f=101k
 + loi_f={lif} loq_hold={lqh} loq_dc={lqdc} cc_loi={cci} cc_loq={ccq}
++ loip_ph={ph1} loin_ph={ph2} loqp_ph={ph3} loqn_ph={ph4}
 .option method=trap reltol=1e-5 vntol=1e-8
 .control
 save v(inp) v(inn) v(outp) v(outn) v(loip) v(loin) v(loqp) v(loqn) i(vdd) v(xdut.nb) v(xdut.vgm) v(xdut.vlob) v(xdut.vlot) v(xdut.vcmref) v(xdut.pg) v(xdut.op) v(xdut.on)
@@ -96,130 +98,69 @@ let inj_gilbert_per_v = mag((v(inp) - v(inn)) / v(loip))
 print inj_gilbert_per_v > leak_ac_g.txt
 destroy $curplot
 
-* ---- start phases: each LO generator started late in phase by its pin's lead, found
-* from the pin's own mean over its third LO period against its level (VLOB, VLOT):
-* a residue r on a generator of peak a (signed) means r / a radians more delay. Two
-* passes (the second from the first's phases) in each mode; held generators carry no
-* sine and keep phase 0.
+* ---- start phases: each LO generator started late in phase by its pin's lead (the
+* board's loip_ph .. loqn_ph), found from the pin's own mean over its third LO period
+* against its level (VLOB, VLOT): a residue r on a generator of peak a means r / a
+* radians more delay. Two passes (the second from the first's phases) in each mode;
+* the Gilbert variant's held LOQ generators carry no sine and keep phase 0.
 alterparam cci = 0
-* channel
-alterparam lif = 50k
-alterparam lqh = 0
-set ph = ( 0 0 0 0 )
-repeat 2
-  reset
-  let sv = @v.xb.vloip[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloip[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[1] ]
-  let sv = @v.xb.vloin[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloin[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[2] ]
-  let sv = @v.xb.vloqp[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqp[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[3] ]
-  let sv = @v.xb.vloqn[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqn[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[4] ]
-  let sv = @v.xb.vloip[sin]
-  let va_loip = sv[1]
-  let w0_loip = sv[3] + 2 / sv[2]
-  let w1_loip = sv[3] + 3 / sv[2]
-  let sv = @v.xb.vloin[sin]
-  let va_loin = sv[1]
-  let w0_loin = sv[3] + 2 / sv[2]
-  let w1_loin = sv[3] + 3 / sv[2]
-  let sv = @v.xb.vloqp[sin]
-  let va_loqp = sv[1]
-  let w0_loqp = sv[3] + 2 / sv[2]
-  let w1_loqp = sv[3] + 3 / sv[2]
-  let sv = @v.xb.vloqn[sin]
-  let va_loqn = sv[1]
-  let w0_loqn = sv[3] + 2 / sv[2]
-  let w1_loqn = sv[3] + 3 / sv[2]
-  let tpre = w1_loqp
-  tran 25n $&tpre 0 75n
-  meas tran m_loip avg v(loip) from=$&w0_loip to=$&w1_loip
-  meas tran b_loip avg v(xdut.vlob) from=$&w0_loip to=$&w1_loip
-  meas tran m_loin avg v(loin) from=$&w0_loin to=$&w1_loin
-  meas tran b_loin avg v(xdut.vlob) from=$&w0_loin to=$&w1_loin
-  meas tran m_loqp avg v(loqp) from=$&w0_loqp to=$&w1_loqp
-  meas tran b_loqp avg v(xdut.vlot) from=$&w0_loqp to=$&w1_loqp
-  meas tran m_loqn avg v(loqn) from=$&w0_loqn to=$&w1_loqn
-  meas tran b_loqn avg v(xdut.vlot) from=$&w0_loqn to=$&w1_loqn
-  let p1 = $ph[1] + 180 / pi * (m_loip - b_loip) / va_loip
-  let p2 = $ph[2] + 180 / pi * (m_loin - b_loin) / va_loin
-  let p3 = $ph[3] + 180 / pi * (m_loqp - b_loqp) / va_loqp
-  let p4 = $ph[4] + 180 / pi * (m_loqn - b_loqn) / va_loqn
-  set ph = ( $&p1 $&p2 $&p3 $&p4 )
-  destroy $curplot
+set pins = ( loip loin loqp loqn )
+set lvl  = ( vlob vlob vlot vlot )
+* mode 1: the channel (four sines at 50 kHz); mode 2: the Gilbert variant
+foreach mode 1 2
+  if $mode = 1
+    alterparam lif = 50k
+    alterparam lqh = 0
+    set npin = 4
+  else
+    alterparam lif = 100k
+    alterparam lqh = 1
+    set npin = 2
+  end
+  set ph = ( 0 0 0 0 )
+  repeat 2
+    alterparam ph1 = $ph[1]
+    alterparam ph2 = $ph[2]
+    alterparam ph3 = $ph[3]
+    alterparam ph4 = $ph[4]
+    reset
+    * each driven generator's third period (peak, frequency and delay read back from
+    * the board's source); the pre-run lasts to the latest one's end
+    let tpre = 0
+    foreach j 1 2 3 4
+      if $j <= $npin
+        set pn = $pins[$j]
+        let sv = @v.xb.v{$pn}[sin]
+        let tend = sv[3] + 3 / sv[2]
+        if tend > tpre
+          let tpre = tend
+        end
+      end
+    end
+    tran 25n $&tpre 0 75n
+    foreach j 1 2 3 4
+      set pn = $pins[$j]
+      set ln = $lvl[$j]
+      let q$j = $ph[$j]
+      if $j <= $npin
+        let sv = @v.xb.v{$pn}[sin]
+        let w0 = sv[3] + 2 / sv[2]
+        let w1 = sv[3] + 3 / sv[2]
+        meas tran m_{$pn} avg v({$pn}) from=$&w0 to=$&w1
+        meas tran b_{$pn} avg v(xdut.{$ln}) from=$&w0 to=$&w1
+        let q$j = $ph[$j] + 180 / pi * (m_{$pn} - b_{$pn}) / sv[1]
+      end
+    end
+    set ph = ( $&q1 $&q2 $&q3 $&q4 )
+    destroy $curplot
+  end
+  if $mode = 1
+    set s_ph = ( $ph )
+  else
+    set g_ph = ( $ph )
+  end
 end
-set s_ph = ( $ph )
 echo "start phases, channel (deg): $s_ph"
-
-* Gilbert variant
-alterparam lif = 100k
-alterparam lqh = 1
-set ph = ( 0 0 0 0 )
-repeat 2
-  reset
-  let sv = @v.xb.vloip[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloip[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[1] ]
-  let sv = @v.xb.vloin[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloin[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[2] ]
-  let sv = @v.xb.vloqp[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqp[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[3] ]
-  let sv = @v.xb.vloqn[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqn[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $ph[4] ]
-  let sv = @v.xb.vloip[sin]
-  let va_loip = sv[1]
-  let w0_loip = sv[3] + 2 / sv[2]
-  let w1_loip = sv[3] + 3 / sv[2]
-  let sv = @v.xb.vloin[sin]
-  let va_loin = sv[1]
-  let w0_loin = sv[3] + 2 / sv[2]
-  let w1_loin = sv[3] + 3 / sv[2]
-  let tpre = w1_loip
-  tran 25n $&tpre 0 75n
-  meas tran m_loip avg v(loip) from=$&w0_loip to=$&w1_loip
-  meas tran b_loip avg v(xdut.vlob) from=$&w0_loip to=$&w1_loip
-  meas tran m_loin avg v(loin) from=$&w0_loin to=$&w1_loin
-  meas tran b_loin avg v(xdut.vlob) from=$&w0_loin to=$&w1_loin
-  let p1 = $ph[1] + 180 / pi * (m_loip - b_loip) / va_loip
-  let p2 = $ph[2] + 180 / pi * (m_loin - b_loin) / va_loin
-  let p3 = 0
-  let p4 = 0
-  set ph = ( $&p1 $&p2 $&p3 $&p4 )
-  destroy $curplot
-end
-set g_ph = ( $ph )
 echo "start phases, Gilbert variant (deg): $g_ph"
 
 * ---- transients: one column a run: name, excitation, leak from LOIP, leak from LOQP,
@@ -230,47 +171,27 @@ set cci  = ( 0      0      0       0        0.5p  0     0       0        0.5p  )
 set ccq  = ( 0      0      0       0        0     0.5p  0       0        0     )
 set lif  = ( 50k    100k   50k     50k      50k   50k   100k    100k     100k  )
 set lqh  = ( 0      1      0       0        0     0     1       1        1     )
+set mode = ( 1      2      1       1        1     1     2       2        2     )
 set stop = ( 1.25m  1.25m  0.4m    0.4m     0.4m  0.4m  0.4m    0.4m     0.4m  )
 set step = ( 25n    25n    25n     20n      25n   25n   25n     20n      25n   )
 set smax = ( 75n    75n    75n     60n      75n   75n   75n     60n      75n   )
-* and the start phases of LOIP, LOIN, LOQP, LOQN (degrees) of the run's mode
-set p1   = ( $s_ph[1] $g_ph[1] $s_ph[1] $s_ph[1] $s_ph[1] $s_ph[1] $g_ph[1] $g_ph[1] $g_ph[1] )
-set p2   = ( $s_ph[2] $g_ph[2] $s_ph[2] $s_ph[2] $s_ph[2] $s_ph[2] $g_ph[2] $g_ph[2] $g_ph[2] )
-set p3   = ( $s_ph[3] $g_ph[3] $s_ph[3] $s_ph[3] $s_ph[3] $s_ph[3] $g_ph[3] $g_ph[3] $g_ph[3] )
-set p4   = ( $s_ph[4] $g_ph[4] $s_ph[4] $s_ph[4] $s_ph[4] $s_ph[4] $g_ph[4] $g_ph[4] $g_ph[4] )
 foreach k 1 2 3 4 5 6 7 8 9
   alterparam exa = $exa[$k]
   alterparam cci = $cci[$k]
   alterparam ccq = $ccq[$k]
   alterparam lif = $lif[$k]
   alterparam lqh = $lqh[$k]
+  * each LO generator started at its pin's phase lead in this run's mode
+  if $mode[$k] = 1
+    set ph = ( $s_ph )
+  else
+    set ph = ( $g_ph )
+  end
+  alterparam ph1 = $ph[1]
+  alterparam ph2 = $ph[2]
+  alterparam ph3 = $ph[3]
+  alterparam ph4 = $ph[4]
   reset
-  * each LO generator: the board's own sine (read back from it), started at its pin's
-  * phase lead in this run's mode
-  let sv = @v.xb.vloip[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloip[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $p1[$k] ]
-  let sv = @v.xb.vloin[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloin[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $p2[$k] ]
-  let sv = @v.xb.vloqp[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqp[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $p3[$k] ]
-  let sv = @v.xb.vloqn[sin]
-  let s0 = sv[0]
-  let s1 = sv[1]
-  let s2 = sv[2]
-  let s3 = sv[3]
-  alter @v.xb.vloqn[sin] = [ $&s0 $&s1 $&s2 $&s3 0 $p4[$k] ]
   tran $step[$k] $stop[$k] 0 $smax[$k]
   let idd = -i(vdd)
   wrdata leak_$run[$k].dat v(inp) v(inn) v(outp) v(outn) v(loip) v(loin) v(loqp) v(loqn) idd v(xdut.nb) v(xdut.vgm) v(xdut.vlob) v(xdut.vlot) v(xdut.vcmref) v(xdut.pg) v(xdut.op) v(xdut.on)

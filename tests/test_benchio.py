@@ -275,14 +275,19 @@ def deck_wrdata(deck):
     file names of a control loop expanded: `foreach k ...` gives $k ({$k}), and
     `set NAME = ( a b ... )` gives $NAME[$k] (the loop counts from 1 there)."""
     lists, loop, out = {}, None, {}
+    depth, loop_depth = 0, None          # blocks (foreach, if, repeat, while) opened
     for line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines():
         f = line.split()
         if len(f) > 3 and f[0] == "set" and f[2] == "=" and f[3] == "(":
             lists[f[1]] = f[4:f.index(")")]
-        elif f and f[0] == "foreach":
-            loop = f[2:]
+        elif f and f[0] in ("foreach", "if", "repeat", "while", "dowhile"):
+            depth += 1
+            if f[0] == "foreach" and f[1] == "k":
+                loop, loop_depth = f[2:], depth
         elif f and f[0] == "end":
-            loop = None
+            if depth == loop_depth:
+                loop, loop_depth = None, None
+            depth -= 1
         elif f and f[0].lower() == "wrdata":
             names = [f[1]]
             if loop is not None:

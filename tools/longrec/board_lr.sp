@@ -14,7 +14,9 @@
 *         harmonic of the 0/180 deg pair is then common to its two pins, as from
 *         two generators of one kind; lo_h2_n = 0 leaves it on the P pins alone
 *         (half of it differential). Each harmonic source starts at its mean by a
-*         delay (as the fundamentals do, review R2); held pairs carry none.
+*         delay (as the fundamentals do, review R2); held pairs carry none. The
+*         start phases loip_ph .. loqn_ph (rkz_board's, 0 but in the leak bench)
+*         shift the fundamentals alone.
 *
 * With re_a1 = re_a2 = lo_h2 = 0 (the defaults) it is rkz_board.
 *
@@ -28,7 +30,7 @@
 + exc_a=50u exc_f=100k exc_td=0 re=60 gen_a=0 gen_f=101k gen_td=0
 + lo_a=0.2 loi_f=50k loq_f=50k
 + loi_hold=0 loq_hold=0 loi_dc=0 loq_dc=0 loi_sgn=1 loq_sgn=1
-+ cc_loi=0 cc_loq=0
++ cc_loi=0 cc_loq=0 loip_ph=0 loin_ph=0 loqp_ph=0 loqn_ph=0
 + re_a1=0 re_f1=0.25 re_a2=0 re_f2=1.25 lo_h2=0 lo_h2_deg=0 lo_h2_n=1
 
 * --- excitation: push-pull current driver, 1 Mohm || 10 pF output each side, CM 0.9 V
@@ -72,10 +74,10 @@ Ccn   en INN 1n
 
 * --- LO generators: 1 kohm source, 1 nF to the pin; held pairs are DC-driven, 1 nF bypassed;
 * each fundamental in series with its second harmonic (hip..hqn to ground)
-Vloip gip hip SIN({loi_hold*(loi_dc+loi_sgn*lo_a)} {(1-loi_hold)*lo_a} {loi_f} 0)
-Vloin gin hin SIN({loi_hold*(loi_dc-loi_sgn*lo_a)} {-(1-loi_hold)*lo_a} {loi_f} 0)
-Vloqp gqp hqp SIN({loq_hold*(loq_dc+loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.75/loq_f})
-Vloqn gqn hqn SIN({loq_hold*(loq_dc-loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.25/loq_f})
+Vloip gip hip SIN({loi_hold*(loi_dc+loi_sgn*lo_a)} {(1-loi_hold)*lo_a} {loi_f} 0 0 {loip_ph})
+Vloin gin hin SIN({loi_hold*(loi_dc-loi_sgn*lo_a)} {-(1-loi_hold)*lo_a} {loi_f} 0 0 {loin_ph})
+Vloqp gqp hqp SIN({loq_hold*(loq_dc+loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.75/loq_f} 0 {loqp_ph})
+Vloqn gqn hqn SIN({loq_hold*(loq_dc-loq_sgn*lo_a)} {(1-loq_hold)*lo_a} {loq_f} {0.25/loq_f} 0 {loqn_ph})
 * harmonic of a pin whose fundamental phase is p (LOIP 0, LOIN 180, LOQP 90, LOQN 270 deg):
 * sin(2 w t + 2p + d) = sin(2 w (t - td)), td = ((-2p - d) mod 360) / 360 / (2 f), d = lo_h2_deg,
 * so that it starts at its mean

@@ -430,8 +430,10 @@ see `docs/crossings.md`).
     starts late in phase by its pin's lead, so each pin starts in its periodic steady
     state. The deck finds the leads in two short pre-runs a mode (40..75 us): a pin's
     mean over its third LO period less its level (VLOB, VLOT) is -a x lead for a
-    generator of peak a, the second pre-run corrects the first's phases; the board's own
-    sine is read back from the source (`alter`) and given that phase. Leads at tt: 0.17
+    generator of peak a, the second pre-run corrects the first's phases; the board's
+    generators take the phases as parameters (loip_ph .. loqn_ph, 0 in every other
+    bench), and the deck reads each one's frequency and delay back from its source
+    rather than typing them again. Leads at tt: 0.17
     to 0.19 deg at 50 kHz, 0.08 to 0.10 deg at 100 kHz. An .ac at the operating point
     gave leads about 10 % short (the switches' gates load the pins differently while they
     switch) and was dropped. The residue on the LOI differential falls from 1.2 mV to
@@ -452,6 +454,8 @@ see `docs/crossings.md`).
     written; 705 / 149 s. The channel offset and the rejection differ on purpose (the
     residue above); every other figure agrees to print precision. New deck at ss / ff:
     rejection 72.72 / 72.06 dB, the Gilbert gap at ff 0.9775 dB (note 15's 0.977).
+    The deck as it stands (phases as board parameters, one pre-run loop for both
+    modes) gives the same start phases to the printed digit and 72.7604 dB at tt.
     `make crossings` with the new decks (2026-12-22, 8 min on 7 jobs): leak rejection
     72.1 to 73.2 dB at the four 1.62 V crossings (58.3 to 59.1 dB with the old deck),
     the Gilbert gap 0.83 to 0.97 dB as before; every other figure of docs/crossings.md
