@@ -139,14 +139,16 @@ in `signoff/` (the drawn core, then the channel):
     make test
 
 Its time: `.ci/run` on a clean clone (`git clone`, empty HOME, 8 cores, nothing else
-running; commit b391156, 2026-12-22) took 10 min 20 s of wall time and 52 min of CPU
+running; commit 1901a83, 2026-12-22) took 8 min 9 s of wall time and 41 min of CPU
 time, SIGNOFF PASS for both configurations. Inside it the channel's spec check took
-348 s (52 bench runs, 2,533 s of runs side by side), its planted faults 151 s, the
-core's configuration about 2 min. The longest single bench run was compression at ss,
-221 s (then leak at ss 165 s, startup at ff 158 s, the model bench at tt 144 s); each
-run's time is the span of its run folder's files. On a 2-core machine of this speed
-the same CPU time gives about 30 min; on one that runs each simulation three times
-slower (as the host of an earlier CI run did) about 80 to 90 min, under CI's 120.
+272 s (52 bench runs, 1,929 s of runs side by side), its planted faults 123 s, the
+core's configuration about 1.5 min. The longest single bench run was compression at
+ss, 171 s (then leak at each corner 127 s, startup at ff 109 s); each run's time is
+the span of its run folder's files. (The run before, on commit b391156 with the same
+benches but for the leak deck's form, took 10 min 20 s: 52 min of CPU, compression at
+ss 221 s.) On a 2-core machine of this speed the same CPU time gives about 20 to 26
+min; on one that runs each simulation three times slower (as the host of an earlier
+CI run did) about 65 to 80 min, under CI's 120.
 What each bench runs and why it is long enough: design notes, note 28.
 
 Also: `make leak` (both modes' offsets and the ratio), `make mc SEED=7` (offset
