@@ -503,3 +503,14 @@ see `docs/crossings.md`).
     and its commit (the report's, else that of the git checkout whose build/signoff
     holds the run, with a word when tracked files there differ from it); no machine
     path in any tracked file.
+
+33. **Two slips while reshaping the leak deck's start phases.** (1) The first loop
+    over both modes chose the mode with `if $mode eq s`: ngspice's `if` evaluates
+    vector expressions, so `s` and `g` were read as missing vectors ("vector s is not
+    available"), both passes took the Gilbert settings, and the run stopped at
+    "s_ph: no such variable" (signoff sim leak --corner tt, 2026-12-22). Fix: the modes
+    are numbers (`foreach mode 1 2`, `if $mode = 1`); the next run gave the earlier
+    deck's start phases to the printed digit and 72.7604 dB. (2) The start phases
+    became parameters of rkz_board, and the long records' copy of the board
+    (tools/longrec/board_lr.sp) lacked them: tests/test_longrec.py's board-copy test
+    failed. Fix: the copy carries the same parameters and generator lines.
