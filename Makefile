@@ -28,9 +28,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT     := build/bench/$(CORNER)$(if $(TEMP),_$(TEMP))
 GDS     := build/layout/rkz_core.gds
 OSDI    := build/model/rakzdemod.osdi
+VVP     := build/rtl/rkz_lo.vvp
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex osdi model datasheet
+# the LO logic compiled for Icarus, for d_cosim in the clocked channel's benches
+vvp $(VVP): rtl/rkz_lo.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $(VVP) rtl/rkz_lo.sv
+
+.PHONY: vvp bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex osdi model datasheet
 
 # each bench in its own run folder, side by side (JOBS at once); every
 # simulation loads the model (the configuration's [spice] osdi)
@@ -96,7 +102,7 @@ model: $(OSDI) | $(GDS)
 	@cp build/model/run_$(CORNER)/spec/model/$(CORNER)/model.card build/model/card_$(CORNER).sp
 	@echo "card: build/model/card_$(CORNER).sp"
 
-test: pytest osdi gds signoff
+test: pytest osdi vvp gds signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -q
