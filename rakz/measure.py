@@ -278,6 +278,25 @@ def lo_mean_ok(t, lop, lon, a_lo, t0, t1, frac=0.01):
     return m
 
 
+def crossings(t, y, level, rising, t0=None, t1=None):
+    """Times (s) at which y crosses `level` upward (rising=True) or downward,
+    linearly interpolated between samples, inside [t0, t1] when given (a sample
+    exactly on the level counts once, as the crossing it completes).
+    Raises MeasureError on a bad record or level; returns an array, which may be
+    empty."""
+    t, y = _record(t, y)
+    level = _num(level, "level")
+    d = y - level
+    if rising:
+        k = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    else:
+        k = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    tc = t[k] - d[k] * (t[k + 1] - t[k]) / (d[k + 1] - d[k])
+    lo = -np.inf if t0 is None else _num(t0, "t0")
+    hi = np.inf if t1 is None else _num(t1, "t1")
+    return tc[(tc >= lo) & (tc <= hi)]
+
+
 # ---------------------------------------------------------------- settling, loops, compression, noise
 
 def settling_time(t, y, final, tol, t_start=0.0):
