@@ -55,14 +55,15 @@ def run():
     h1 = abs(m.dft(t, rec["loip"], F_LO, T0, T1))
     h2 = abs(m.dft(t, rec["loip"], 2 * F_LO, T0, T1))
     loi, loq = rec["loip"] - rec["loin"], rec["loqp"] - rec["loqn"]
+    duties = [duty(t, loi, T0, T1), duty(t, loq, T0, T1)]
     sk = skews(t, loi, loq, T0, T1)
     benchio.emit("vin_mv", vin * 1e3)
     benchio.emit("vif_mv", vif * 1e3)
     benchio.emit("residue_pct", 100 * res)
     benchio.emit("loip_h1_mv", h1 * 1e3)
     benchio.emit("loip_h2_dbc", 20 * math.log10(h2 / h1))
-    benchio.emit("duty_loi_pct", 100 * duty(t, loi, T0, T1))
-    benchio.emit("duty_loq_pct", 100 * duty(t, loq, T0, T1))
+    benchio.emit("duty_loi_pct", 100 * duties[0])
+    benchio.emit("duty_loq_pct", 100 * duties[1])
     benchio.emit("skew_ns", max(sk, key=abs) * 1e9)
     benchio.emit("skew_mean_ns", sum(sk) / len(sk) * 1e9)
     w = (t >= T0) & (t <= T1)

@@ -14,7 +14,8 @@ to leak_ac_*.txt; design review R23), and its mixing products at the output
 The held LOQ pair of the Gilbert variant must be driven apart by at least
 0.35 V and its gain must lie within 1 dB of the channel's (R1). Windows (the
 deck's header says why each run is long enough): the gain runs 0.25 to 1.25 ms,
-the DC runs 0.2 to 0.4 ms. Prints rejection_db and diagnostics."""
+the DC runs 0.2 to 0.4 ms. Prints rejection_db and diagnostics; run() returns
+the two modes' 1 kHz-IF gains in dB (benches/leak_clk.py reads them)."""
 
 import math
 import sys
@@ -90,15 +91,17 @@ def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec):
     return v_inj, v_exp, out
 
 
-def run():
+def run(gilbert_lines=(200e3,)):
+    """The bench; gilbert_lines: the output lines that prove the Gilbert variant's
+    injection (its DC against the floor proves it where there are none)."""
     r = {k: load(k) for k in RUNS}
     g_s, g_g = (benchio.if_gain(r[k], T0, T1, run=k)[0] for k in ("s_gain", "g_gain"))
     held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], D0, D1, 1e-5)
     benchio.emit("held_diff_v", held)
     if held < 0.35:
         raise m.MeasureError(f"Gilbert variant: held LOQ pair only {held:.3g} V apart (R1)")
-    benchio.emit("gain_channel_db", 20 * math.log10(g_s))
-    benchio.emit("gain_gilbert_db", 20 * math.log10(g_g))
+    gains = {"channel": benchio.emit("gain_channel_db", 20 * math.log10(g_s)),
+             "gilbert": benchio.emit("gain_gilbert_db", 20 * math.log10(g_g))}
     if abs(20 * math.log10(g_g / g_s)) > 1.0:
         raise m.MeasureError("Gilbert variant's gain is more than 1 dB from the channel's (R1)")
 
@@ -121,15 +124,17 @@ def run():
         benchio.emit(f"line150_{pin}_uv", lines[1] * 1e6)
         benchio.emit(f"offset_{pin}_uv", off * 1e6)
         shm.append(off)
-    v_inj, v_exp, lines = injection("g_loi", r["g_loi"], "loip", (200e3,), g_g, r["g_floor"], r["g_floor2"])
+    v_inj, v_exp, lines = injection("g_loi", r["g_loi"], "loip", gilbert_lines, g_g, r["g_floor"], r["g_floor2"])
     v_gil = (r["g_loi"]["dc"] - r["g_floor"]["dc"]) / g_g
     benchio.emit("inj_gilbert_uv", v_inj * 1e6)
     benchio.emit("inj_gilbert_expected_uv", v_exp * 1e6)
-    benchio.emit("line200_gilbert_uv", lines[0] * 1e6)
+    for fl, a in zip(gilbert_lines, lines):
+        benchio.emit(f"line{fl / 1e3:g}_gilbert_uv", a * 1e6)
     worst = m.worst_abs(shm)            # raises on a NaN in either run
     benchio.emit("offset_channel_uv", math.copysign(worst, max(shm, key=abs)) * 1e6)
     benchio.emit("offset_gilbert_uv", v_gil * 1e6)
     benchio.emit("rejection_db", m.rejection_db(v_gil, worst, floor))
+    return gains
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchrec import (A_LO, LEVELS, at_run, channel, decay, fast_load,  # noqa: F401
+from benchrec import (A_LO, LEVELS, at_run, channel, decay, fast_load, figures,  # noqa: F401
                       garble, grid, link_run, load_script, run_fails, run_ok, tone, write_wrdata)
 from rakz import benchio, leaksummary
 
@@ -489,3 +489,17 @@ def test_dead_bias_in_a_floor_run(base, tmp_path, monkeypatch, capsys, fast_load
     variant(base, tmp_path, g_floor=dict(nb=0.2))
     at_run(monkeypatch, tmp_path)
     run_fails(leak, capsys, "nb", "bias not alive")
+
+
+def test_gilbert_without_output_lines(base, tmp_path, monkeypatch, capsys, fast_load):
+    # a square LO in phase with the square leak it carries (the clocked Gilbert
+    # variant): no 200 kHz line at the output; its DC against the floor is the proof
+    variant(base, tmp_path, g_loi=dict(lines=(0.0,)))
+    at_run(monkeypatch, tmp_path)
+    run_fails(leak, capsys, "200 kHz")
+    at_run(monkeypatch, tmp_path)
+    gains = leak.run(gilbert_lines=())
+    f = figures(capsys.readouterr().out)
+    assert f["rejection_db"] == pytest.approx(40.0, abs=0.01)
+    assert not any(k.startswith("line200") for k in f)
+    assert gains["gilbert"] - gains["channel"] == pytest.approx(-0.5, abs=0.01)

@@ -10,6 +10,8 @@ import math
 import numpy as np
 import pytest
 
+from rakz import measure as m
+
 from rakz.measure import (
     MeasureError, alive, dft, floor_clamp, injection_ok, inphase, integrate_noise,
     lo_mean_ok, load_wrdata, mean_over, p1db, phase_margin, rejection_db,
@@ -567,3 +569,24 @@ def test_alive():
             alive("VGM", v, 0.5, 0.8)
     with pytest.raises(MeasureError):
         alive("VGM", 0.62, 0.8, 0.5)
+
+
+def test_crossings_both_directions():
+    t = np.linspace(0.0, 10.0, 1001)
+    y = np.sin(2 * np.pi * t / 4)                  # up through 0 at 4 and 8, down at 2 and 6
+    assert m.crossings(t, y, 0.0, rising=True) == pytest.approx([4.0, 8.0], abs=1e-9)
+    assert m.crossings(t, y, 0.0, rising=False) == pytest.approx([2.0, 6.0], abs=1e-9)
+    # a level of 0.5: asin(0.5) = pi/6 -> 1/3 s after each upward zero, inside [1, 9]
+    assert m.crossings(t, y, 0.5, True, 1.0, 9.0) == pytest.approx([4 + 1 / 3, 8 + 1 / 3], abs=1e-3)
+    assert m.crossings(t, y, 2.0, True).size == 0
+
+
+@pytest.mark.parametrize("bad", [np.nan, "x"])
+def test_crossings_garbled(bad):
+    t = np.linspace(0.0, 1.0, 11)
+    y = np.linspace(-1.0, 1.0, 11).astype(object)
+    y[3] = bad
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, y, 0.0, True)
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, np.linspace(-1, 1, 11), bad, True)
