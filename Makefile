@@ -1,8 +1,10 @@
 # rakzdemod: benches through signoff sim, the drawn core, tests, and the sign-off run.
-# make bench CORNER=tt [TEMP=27] [BENCH=name]   one corner, every bench side by side (or one)
+# make bench CORNER=tt [TEMP=27] [BENCH=name]   one corner, every bench of both modes side by side (or one)
 # make leak [CORNER=tt]                          both modes' offsets and their ratio
 # make mc SEED=7                                 offset bench, 30 mismatch samples
 # make leak-mc SEED=7                            leak bench, 10 mismatch samples at tt
+# make leak-mc-clk SEED=7                        the clocked channel's leak bench, the same
+# make vvp / make rtl / make flow                the LO logic: compiled for d_cosim / its Icarus bench / its flow
 # make offset-shares SEED=7                      each block's share of the offset variance (schematic)
 # make share                                     the bleeds' share of the side current (schematic)
 # make crossings                                 each block's shortest bench at every crossing
@@ -20,7 +22,9 @@ TEMP    ?=
 SEED    ?= 7
 JOBS    ?= 6
 BENCHES := gain demod leak offset compression cmfb startup noise bias
-BENCH   ?= $(BENCHES)
+CLOCKED := signoff/clocked.toml
+CLK_BENCHES := lodrv gain_clk demod_clk leak_clk startup_clk rtl flow
+BENCH   ?= $(BENCHES) $(CLK_BENCHES)
 PYTHON  ?= python3
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 AT      := $(if $(TEMP),--at temp=$(TEMP))
@@ -36,19 +40,19 @@ vvp $(VVP): rtl/rkz_lo.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $(VVP) rtl/rkz_lo.sv
 
-.PHONY: vvp bench leak share mc offset-shares leak-mc crossings test pytest signoff layout gds pex osdi model datasheet
+.PHONY: vvp bench leak share mc offset-shares leak-mc leak-mc-clk crossings test pytest signoff layout gds pex osdi model datasheet
 
 # each bench in its own run folder, side by side (JOBS at once); every
 # simulation loads the model (the configuration's [spice] osdi)
-bench: | $(GDS) $(OSDI)
+bench: | $(GDS) $(OSDI) $(VVP)
 	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix bench-,$(BENCH))
 
 # the benches simulate the drawn core: its GDS is drawn first if it is not there
 $(GDS):
 	@$(MAKE) --no-print-directory gds
 
-bench-%: | $(GDS) $(OSDI)
-	@signoff sim $(CONFIG) $* --corner $(CORNER) $(AT) --out $(OUT)/$*
+bench-%: | $(GDS) $(OSDI) $(VVP)
+	@signoff sim $(if $(filter $*,$(CLK_BENCHES)),$(CLOCKED),$(CONFIG)) $* --corner $(CORNER) $(AT) --out $(OUT)/$*
 
 leak: | $(GDS)
 	signoff sim $(CONFIG) leak --corner $(CORNER) $(AT) --out $(OUT)/leak
@@ -68,6 +72,11 @@ offset-shares:
 leak-mc: | $(GDS)
 	-signoff sim $(CONFIG) leak --corner tt --samples 10 --seed $(SEED) -j $(JOBS) --out build/mc/leak
 	@$(PYTHON) -m rakz.leakmc build/mc/leak --record docs/records/leak_mc.csv
+
+# the clocked channel's leak bench over 10 mismatch samples at tt, recorded beside the pin mode's
+leak-mc-clk: | $(GDS) $(VVP)
+	-signoff sim $(CLOCKED) leak_clk --corner tt --samples 10 --seed $(SEED) -j $(JOBS) --out build/mc/leak_clk
+	@$(PYTHON) -m rakz.leakmc build/mc/leak_clk --bench leak_clk --record docs/records/leak_mc_clk.csv
 
 crossings: | $(GDS)
 	$(PYTHON) crossings/run.py --jobs $(JOBS)
@@ -110,5 +119,7 @@ pytest:
 signoff:
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
+include rtl/rtl.mk
+include flow/flow.mk
 include tools/datasheet.mk
 include tools/longrec/longrec.mk

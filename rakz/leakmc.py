@@ -3,7 +3,8 @@
     python3 -m rakz.leakmc build/mc/leak
 
 Reads each sample's post log (OUT/spec/leak/<corner>_sample_<n>/post.log, written by
-`signoff sim ... leak --samples N`) and prints, a sample a line, its rejection (dB),
+`signoff sim ... leak --samples N`; with --bench leak_clk, the clocked channel's
+command log OUT/spec/leak_clk/<corner>_sample_<n>/command.log) and prints, a sample a line, its rejection (dB),
 the channel's and the Gilbert variant's self-mixing offsets and static offsets
 (input-referred, uV) and the two modes' gains; then the worst rejection, the mean and
 mean - 3 sigma (sample standard deviation). Exits 1 when there is no sample, or when
@@ -30,6 +31,8 @@ from pathlib import Path
 
 from rakz import records, runs
 
+# bench: (its log in a run folder, the make target that runs it over samples)
+BENCHES = {"leak": ("post.log", "make leak-mc"), "leak_clk": ("command.log", "make leak-mc-clk")}
 COLS = ["rejection_db", "offset_channel_uv", "offset_gilbert_uv", "static_channel_uv",
         "static_gilbert_uv", "gain_channel_db", "gain_gilbert_db", "floor_uv"]
 
@@ -40,8 +43,8 @@ def read(post):
     return runs.read_figures(post.read_text(errors="replace"))
 
 
-def samples(out):
-    base = Path(out) / "spec" / "leak"
+def samples(out, bench="leak"):
+    base = Path(out) / "spec" / bench
     dirs = sorted(p for p in base.glob("*_sample_*") if p.is_dir()) if base.is_dir() else []
     return dirs
 
@@ -56,11 +59,11 @@ def summary(values):
     return min(values), mean, mean - 3 * sigma
 
 
-def read_sample(d):
+def read_sample(d, bench="leak"):
     """(figures, error) of one sample folder. error is empty when the post log gave a
     rejection; else it says why not, and figures holds what the log did print (None
     when the log could not be read)."""
-    post = d / "post.log"
+    post = d / BENCHES[bench][0]
     try:
         f = read(post)
     except (OSError, ValueError) as e:
@@ -82,11 +85,12 @@ def _seed_of(numbers):
     return s if sorted(n - s * 10000 for n in numbers) == list(range(1, len(numbers) + 1)) else None
 
 
-def write_record(out, path, found):
+def write_record(out, path, found, bench="leak"):
     """Write the leak_mc record of run folder OUT. found: [(folder, figures, error)]
     for every sample folder, in order."""
     out = Path(out)
-    base = out / "spec" / "leak"
+    log, target = BENCHES[bench]
+    base = out / "spec" / bench
     corners = {d.name.split("_sample_")[0] for d, _, _ in found}
     if len(corners) != 1:
         raise records.RecordError(f"{base}: samples of more than one corner: {sorted(corners)}")
@@ -94,12 +98,12 @@ def write_record(out, path, found):
     numbers = [int(d.name.rsplit("_", 1)[-1]) for d, _, _ in found]
     seed = _seed_of(numbers)
     nominal = base / corner
-    rows_in = [("nominal", nominal, *read_sample(nominal))] if nominal.is_dir() else []
+    rows_in = [("nominal", nominal, *read_sample(nominal, bench))] if nominal.is_dir() else []
     rows_in += [(str(n), d, f, e) for n, (d, f, e) in zip(numbers, found)]
     stamps = []
     for _, d, _, _ in rows_in:
         try:
-            stamps.append((d / "post.log").stat().st_mtime)
+            stamps.append((d / log).stat().st_mtime)
         except OSError:
             pass
     if not stamps:
@@ -107,12 +111,13 @@ def write_record(out, path, found):
     t0, t1 = (datetime.fromtimestamp(t, timezone.utc) for t in (min(stamps), max(stamps)))
     day0 = "" if f"{t0:%Y-%m-%d}" == f"{t1:%Y-%m-%d}" else f"{t0:%Y-%m-%d} "
     date = f"{t1:%Y-%m-%d} (post logs written {day0}{t0:%H:%M} to {t1:%H:%M} UTC)"
-    made = (f"make leak-mc SEED={seed}" if seed is not None else "make leak-mc")
-    what = (f"the leak bench through signoff sim at {corner}, {len(found)} mismatch samples"
+    made = (f"{target} SEED={seed}" if seed is not None else target)
+    what = (f"the {bench} bench through signoff sim at {corner}, {len(found)} mismatch samples"
             + (f", seed {seed}" if seed is not None else "")
             + f", sample seeds {min(numbers)} to {max(numbers)}, run folder {out}")
     meta = [("command", f"{made} ({what}); record written by "
-                        f"python3 -m rakz.leakmc {out} --record {path}"),
+                        f"python3 -m rakz.leakmc {out}"
+                        + (f" --bench {bench}" if bench != "leak" else "") + f" --record {path}"),
             ("date", date),
             ("source", records.describe_source(out)),
             ("corner", corner)]
@@ -148,18 +153,20 @@ def main(argv):
                                  description="the leak bench over mismatch samples, one line a sample")
     ap.add_argument("out", help="signoff sim's run folder (OUT/spec/leak/<corner>_sample_<n>/post.log)")
     ap.add_argument("--record", metavar="FILE", help="also write the per-sample record (CSV)")
+    ap.add_argument("--bench", default="leak", choices=sorted(BENCHES),
+                    help="the leak bench: leak (pin mode) or leak_clk (clocked channel)")
     try:
         args = ap.parse_args(argv[1:])
     except SystemExit:
         return 2
-    dirs = samples(args.out)
+    dirs = samples(args.out, args.bench)
     if not dirs:
-        print(f"leakmc: no sample folder under {args.out}/spec/leak", file=sys.stderr)
+        print(f"leakmc: no sample folder under {args.out}/spec/{args.bench}", file=sys.stderr)
         return 1
     print("sample " + " ".join(f"{c:>18s}" for c in COLS))
     rej, bad, found = [], [], []
     for d in dirs:
-        f, err = read_sample(d)
+        f, err = read_sample(d, args.bench)
         found.append((d, f, err))
         if err:
             bad.append((d.name, err))
@@ -176,7 +183,7 @@ def main(argv):
     status = 1 if bad or len(rej) < 2 else 0
     if args.record:
         try:
-            write_record(args.out, args.record, found)
+            write_record(args.out, args.record, found, args.bench)
         except (OSError, ValueError, records.RecordError) as e:
             print(f"leakmc: record not written: {e}", file=sys.stderr)
             return 1

@@ -112,3 +112,14 @@ def test_floor_refusal_listed_in_record(tmp_path, capsys):
     assert rows["70003"]["floor_uv"] == "1.48"
     assert rows["70003"]["error"] == "error: numerical floor 1.48 uV is above 1 uV"
     assert any("not measured: 70003" in n for n in records.read(path).notes)
+
+
+def test_clocked_bench_reads_its_command_logs(tmp_path, capsys):
+    # the clocked channel's leak bench is a command bench: command.log, spec/leak_clk
+    for i, r in enumerate((62.0, 48.0)):
+        d = tmp_path / "spec" / "leak_clk" / f"tt_sample_{70001 + i}"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(f"offset_gilbert_uv = 180\nrejection_db = {r}\n")
+    assert leakmc.main(["leakmc", str(tmp_path)]) == 1          # no pin-mode samples there
+    assert leakmc.main(["leakmc", str(tmp_path), "--bench", "leak_clk"]) == 0
+    assert "worst 48.00 dB, mean 55.00 dB" in capsys.readouterr().out
