@@ -514,3 +514,67 @@ see `docs/crossings.md`).
     became parameters of rkz_board, and the long records' copy of the board
     (tools/longrec/board_lr.sp) lacked them: tests/test_longrec.py's board-copy test
     failed. Fix: the copy carries the same parameters and generator lines.
+
+## The clocked channel: the LO made on chip (rakzdemod_clk)
+
+The clocked channel (cells/rakzdemod_clk.sp) is the I channel with the LO logic
+rkz_lo (rtl/rkz_lo.sv), two LO drivers and their levels in place of the four LO
+pins; its configuration is `signoff/clocked.toml` with the unlocked
+`signoff/clocked.limits.toml`. Figures in this section are from `signoff sim
+signoff/clocked.toml BENCH --corner C` (December 2026), with the core extracted and
+the other blocks schematic, unless a figure says otherwise.
+
+34. **Icarus runs once in an ngspice process.** A deck with the logic in d_cosim
+    (simulation "ivlng") that ran a second analysis hung: after `reset` and a second
+    `tran`, ngspice printed "mismatched XSPICE/co-simulator input counts: 2/0" and
+    stopped making progress; a `tran` followed by an `.ac` printed "This VVP simulation
+    has already run and can not be reused" and ended in a segmentation fault (ngspice
+    45, Icarus 13). Icarus's run-time library is started once a process. Fix: every
+    deck that holds the logic makes exactly one transient (its operating point is part
+    of it); a bench that needs several runs (demod_clk, leak_clk) is a command bench
+    that makes one deck a run from its plain deck, with the corner's header and the
+    listed cells as signoff would give them, and runs them side by side, one process
+    and one thread each (rakz/multirun.py). The leak's .ac (the line per volt on the
+    leaking on-chip line) runs in a deck of its own with the Gilbert variant's stand-in
+    for the logic, which holds no d_cosim.
+
+35. **Time points closer than wrdata's digits.** The first demod_clk run stopped:
+    "the scale does not strictly increase". Around the logic's events (a dac bridge's
+    edge on a CLK edge, the excitation's start on a CREF edge) ngspice took steps of
+    1e-14 to 1e-15 s, which ten significant digits print as equal times. Fix: each
+    clocked deck writes its record with `set numdgt=15` (then every time strictly
+    increases; smallest step in that run 1.4e-15 s); the reader's check is kept.
+
+36. **The clocked Gilbert variant has no 200 kHz line.** The pin mode's leak
+    measurement proves each leak run's injection at the output by its mixing lines;
+    in the clocked Gilbert variant the 200 kHz line stood at 4.1 uV against the
+    35 uV the check asks (2 % of gain times injection), and the bench stopped. With
+    sine LO the leak and the commutation are sines and their product has a 200 kHz
+    term; with square LO the line on INP follows the same square as the commutation,
+    in phase, and their product is flat but for the edges. Fix: the Gilbert variant's
+    injection is proved at INP (within a factor of 2 of the deck's .ac, as before) and
+    at the output by its DC against the floor (the rejection refuses a Gilbert offset
+    under the floor); the channel's runs keep their 50 and 150 kHz lines. A test: a
+    Gilbert run without its line fails with the pin mode's setting and measures with
+    the clocked one.
+
+37. **The logic's Icarus bench met three limits of Icarus 13.** (1) A queue local to
+    an automatic task crashed `vvp` before it printed anything: the 8-clock duty
+    window is now a pair of fixed 8-entry arrays. (2) `$isunknown` of a concatenation
+    returned 1 for known values (74 "unknown output" failures on a correct design):
+    the bench tests each vector with `(^v) !== 1'bx`. (3) `force` on the state register
+    drew a "sorry" message: each of the 16 states is written into the register by a
+    hierarchical assignment with CLK low, and the bench checks that it took before it
+    counts clocks. Ten hand-made mutations of the RTL (in scratch copies, not kept)
+    were each caught, with 3 to 880 failures; the planted fault (the feedback without
+    its inversion) gives 880.
+
+38. **The flow's `make lvs` cannot read the cells' CDL.** KLayout's LVS deck of the
+    platform stops at `rI12 VGND LO short` in sky130_fd_sc_hd__conb_1 ("Can't find a
+    value for a R, C or L device"). The smallest own check stands in: Magic extracts
+    the flow's GDS and netgen compares it with the flow's own powered netlist and the
+    kit's cell netlists (escaped names such as `PH\[0\]` renamed first; netgen takes
+    the kit's transistors as black boxes, so it compares connectivity, not sizes).
+    The open item is `flow_make_lvs` in `signoff/pending`. The flow also writes its
+    port shapes on datatype 16 only; flow/run.py copies them to 20 before the kit's
+    KLayout DRC deck reads the GDS.
