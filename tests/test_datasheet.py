@@ -31,7 +31,7 @@ def run_case(tmp_path):
     """A copy of the case run folder (spec_/ as spec/)."""
     dst = tmp_path / "signoff"
     shutil.copytree(CASE, dst)
-    for cfg in ("rakzdemod", "core"):
+    for cfg in ("rakzdemod", "core", "clocked"):
         (dst / cfg / "spec_").rename(dst / cfg / "spec")
     return dst
 
@@ -420,3 +420,72 @@ def test_run_outside_a_checkout_has_no_commit(tmp_path):
     page, summ, _ = ok(tmp_path, run_case(tmp_path))
     assert "commit not known" in page and "commit not known" in summ
     assert str(tmp_path) not in page and str(tmp_path) not in summ
+
+
+# ---------------------------------------------------------------- the clocked mode
+
+def test_clocked_known_cells(tmp_path):
+    page, summ, _ = ok(tmp_path, run_case(tmp_path))
+    sec = page.split("## Clocked mode (rakzdemod_clk)")[1].split("\n## ")[0]
+    for line in ("| gain_clk | 18 to 22 dB | 21.01 | 21.52 | 20.13 | extracted core (C) |",
+                 "| idd_clk | <= 150 uA (tt only) | 140.10 | (138.20) | (143.30) | extracted core (C) |",
+                 "| lo_level_dip (not met, pending) | <= 1 mV | 0.41 | 1.52 | 0.33 | extracted core (C) |",
+                 "| flow_hold_fast | >= 0 ns (tt only) | 0.17 | - | - | routed layout (flow) (C) |",
+                 "| rtl_failures | <= 0 count (tt only) | 0.00 | - | - | RTL (Icarus) (C) |"):
+        assert line in summ
+    assert "| `cross_mv` | 1.1 | -2.2 | 3.3 |" in sec
+    assert "| `loip_h2_dbc` | -70.1 | -66.2 | -72.3 |" in sec
+    assert "| `gain_b_vv` | 11.62 | 12.03 | 10.44 |" in sec
+    assert "| `gap_db` | 0.1 | 0.11 | 0.12 |" in sec
+    assert "| `flow.cells` | 34 |" in sec
+    assert "- lo_level_dip: pending: 1.52 mV at ss against 1 mV (test case)" in sec
+    # the startup deck's own reset instant, not the board's default
+    assert "RSTN released at 10 us): the first LOI edge at the gates 2.21 / 2.32 / 2.13 CLK" in sec
+    assert "tt 13.051 us (a), 15.551 us (b); ss 13.052 us (a)" in sec
+    assert "400 kHz (8 x f_LO)" in sec and "dac bridges with 1 ns edges" in sec
+
+
+def test_clocked_mismatch_both_modes(tmp_path):
+    page, _, _ = ok(tmp_path, run_case(tmp_path))
+    sec = page.split("## Clocked mode (rakzdemod_clk)")[1]
+    # pin mode 60, 40, 50 (one not measured); clocked 66, 54, 60: mean 60, sigma 6, mean - 3 sigma 42
+    assert "- pin mode: `docs/records/leak_mc.csv` (extracted (test case); corner tt; 2026-12-20; " \
+           "`make leak-mc SEED=7 (test case)`): 3 of 4 samples measured, rejection 40.0 to 60.0 dB, " \
+           "mean 50.0 dB, mean - 3 sigma 20.0 dB; not measured: 70003." in sec
+    assert "- clocked mode: `docs/records/leak_mc_clk.csv` (extracted (test case); corner tt; 2026-12-21; " \
+           "`make leak-mc-clk SEED=7 (test case)`): 3 of 3 samples measured, rejection 54.0 to 66.0 dB, " \
+           "mean 60.0 dB, mean - 3 sigma 42.0 dB." in sec
+    empty = tmp_path / "none"
+    empty.mkdir()
+    page, _, _ = ok(tmp_path, run_case(tmp_path / "b"), empty)
+    assert "- clocked mode: `docs/records/leak_mc_clk.csv`: not recorded yet." in page
+
+
+def test_clocked_log_of_a_pending_bench_missing(tmp_path):
+    so = run_case(tmp_path)
+    (so / "clocked/spec/lodrv/ss/post.log").unlink()      # lo_level_dip is pending
+    page, _, _ = ok(tmp_path, so)
+    assert "| `edge_min_ns` | 81.1 | not in this run | 61.3 |" in page
+
+
+@pytest.mark.parametrize("rel", ["clocked/report.json", "clocked/spec/values.csv",
+                                 "clocked/spec/gain_clk/ff/post.log", "clocked/spec/flow/tt/command.log",
+                                 "clocked/spec/demod_clk/ss/command.log"])
+def test_clocked_missing_input_fails(tmp_path, capsys, rel):
+    so = run_case(tmp_path)
+    (so / rel).unlink()
+    fails(tmp_path, so, capsys, rel)
+
+
+def test_clocked_pins_follow_the_cell(tmp_path):
+    root = tmp_path / "root"
+    for rel in ("cells/rakzdemod_clk.sp", "benches/board_clk.sp", "benches/rkz_lo.sp", "benches/demod_clk.py",
+                "benches/startup_clk.sp"):
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, root / rel)
+    facts = datasheet.clk_pin_facts(root)
+    assert facts["clk_f"] == 400e3 and facts["startup_rst_t"] == pytest.approx(10e-6)
+    assert facts["resets"] == {"a": 2.0e-6, "b": 4.5e-6}
+    edit(root / "cells/rakzdemod_clk.sp", "INP INN CLK RSTN CREF", "INP INN RSTN CLK CREF")
+    with pytest.raises(datasheet.DatasheetError, match="not the datasheet's pins"):
+        datasheet.clk_pin_facts(root)

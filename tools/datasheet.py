@@ -7,8 +7,9 @@ docs/plots/leak.png and docs/plots/startup.png (`make datasheet`).
                                [--plots docs/plots] [--root .]
 
 Inputs, all read, none written:
-- the sign-off run's folders SIGNOFF/rakzdemod and SIGNOFF/core (`signoff run` on
-  signoff/rakzdemod.toml and signoff/core.toml): report.json (verdict, each row's
+- the sign-off run's folders SIGNOFF/rakzdemod, SIGNOFF/core and SIGNOFF/clocked
+  (`signoff run` on signoff/rakzdemod.toml, signoff/core.toml and signoff/clocked.toml):
+  report.json (verdict, each row's
   status, DRC, LVS, area), spec/values.csv (each row's figure at each corner and its
   netlist column), netlists/ (which cells were extracted), and each bench run's
   spec/<bench>/<corner>/post.log (command.log for a command bench such as model)
@@ -61,8 +62,8 @@ from rakz import records, runs  # noqa: E402
 from rakz.leakmc import summary as mc_summary  # noqa: E402
 from rakz.measure import MeasureError, load_wrdata  # noqa: E402
 
-CONFIGS = ("rakzdemod", "core")          # signoff/NAME.toml, run folder SIGNOFF/NAME
-RUN_TAG = {"rakzdemod": "A", "core": "B"}
+CONFIGS = ("rakzdemod", "core", "clocked")   # signoff/NAME.toml, run folder SIGNOFF/NAME
+RUN_TAG = {"rakzdemod": "A", "core": "B", "clocked": "C"}
 CORNER_ORDER = ("tt", "ss", "ff")
 # the records of runs outside CI (docs/records/), what each holds, and its plot
 RECORDS = [
@@ -72,6 +73,8 @@ RECORDS = [
     ("lo_amplitude.csv", "conversion gain against LO amplitude", "lo.png"),
     ("lo_harmonic.csv", "self-mixing rejection against the LO's second harmonic", "lo.png"),
     ("leak_mc.csv", "leak bench over mismatch samples (`make leak-mc`)", "leak.png"),
+    ("leak_mc_clk.csv", "the clocked channel's leak bench over mismatch samples (`make leak-mc-clk`)",
+     "leak.png"),
 ]
 # the figures that the model bench prints (benches/model.py, its command.log), with
 # what each is; a name not listed here is printed with its name alone
@@ -116,6 +119,22 @@ PINS = {
     "OUTP": ("out", "buffered baseband, positive"),
     "OUTN": ("out", "buffered baseband, negative"),
 }
+# pins of cells/rakzdemod_clk.sp, the clocked channel
+CLK_PINS = {
+    "VDD": ("supply", "positive supply"),
+    "VSS": ("supply", "ground"),
+    "INP": ("in", "sense electrode, positive"),
+    "INN": ("in", "sense electrode, negative"),
+    "CLK": ("in", "clock, 8 x the LO frequency"),
+    "RSTN": ("in", "reset, active low: asserted at once, released through two flops"),
+    "CREF": ("out", "commutation reference, PH0 XOR PH2: high while sgn(LOI)*sgn(LOQ) is -1"),
+    "OUTP": ("out", "buffered baseband, positive"),
+    "OUTN": ("out", "buffered baseband, negative"),
+}
+# the clocked channel's benches whose logs the page reads, by corner (the logic's
+# two run once, in the folder of their rows' corner)
+CLK_BENCHES = ("gain_clk", "demod_clk", "leak_clk", "startup_clk", "lodrv")
+LOGIC_BENCHES = ("rtl", "flow")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -376,6 +395,10 @@ class Run:
             sim = "schematic"
         if bench == "model":
             return f"model vs {sim}"
+        if bench == "rtl":
+            return "RTL (Icarus)"
+        if bench == "flow":
+            return "routed layout (flow)"
         return sim
 
 
@@ -471,6 +494,45 @@ def pin_facts(root):
         raise DatasheetError(f"{g}: not one board instance")
     gp = params_of(xb[0])
     facts["gain_exc_f"] = spice_number(gp.get("exc_f", bpar["exc_f"]), f"{g}: exc_f")
+    return facts
+
+
+def clk_pin_facts(root):
+    """What the clocked section needs from its cells, board, logic wrapper and demod bench."""
+    top = root / "cells" / "rakzdemod_clk.sp"
+    head, _ = subckt_lines(top, "rakzdemod_clk")
+    ports = [t for t in head[2:] if "=" not in t]
+    if ports != list(CLK_PINS):
+        raise DatasheetError(f"{top}: .subckt rakzdemod_clk ports {ports} are not the datasheet's "
+                             f"pins {list(CLK_PINS)}")
+    board = root / "benches" / "board_clk.sp"
+    bhead, _ = subckt_lines(board, "rkz_board_clk")
+    bpar = params_of(bhead)
+    facts = {}
+    for k in ("clk_f", "clk_td", "rst_t"):
+        if k not in bpar:
+            raise DatasheetError(f"{board}: no parameter {k} on .subckt rkz_board_clk")
+        facts[k] = spice_number(bpar[k], f"{board}: {k}")
+    wrap = root / "benches" / "rkz_lo.sp"
+    m = re.search(r"dac_bridge .*t_rise=(\S+) t_fall=(\S+)", read_text(wrap))
+    if not m:
+        raise DatasheetError(f"{wrap}: no dac_bridge with t_rise and t_fall")
+    facts["t_rise"], facts["t_fall"] = (spice_number(x, f"{wrap}: dac edge") for x in m.groups())
+    sdeck = root / "benches" / "startup_clk.sp"
+    xb = [ln.split() for ln in read_text(sdeck).splitlines()
+          if "rkz_board_clk" in ln and ln.lower().startswith("x")]
+    if len(xb) != 1:
+        raise DatasheetError(f"{sdeck}: not one board instance")
+    facts["startup_rst_t"] = spice_number(params_of(xb[0]).get("rst_t", bpar["rst_t"]), f"{sdeck}: rst_t")
+    dpath = root / "benches" / "demod_clk.py"
+    spec = importlib.util.spec_from_file_location("demod_clk_post", dpath)
+    mod = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(mod)
+        facts["resets"] = dict(mod.RESETS)
+        facts["exc_after"] = float(mod.EXC_AFTER)
+    except (OSError, AttributeError, SyntaxError, TypeError, ValueError) as e:
+        raise DatasheetError(f"{dpath}: cannot read its RESETS and EXC_AFTER: {e}") from None
     return facts
 
 
@@ -663,7 +725,8 @@ class Sheet:
         self.root, self.signoff, self.out, self.plots = root, signoff, out, plots
         self.A = Run(root, signoff, "rakzdemod")
         self.B = Run(root, signoff, "core")
-        self.runs = [self.A, self.B]
+        self.C = Run(root, signoff, "clocked")
+        self.runs = [self.A, self.B, self.C]
         self.intro, self.diagram = readme_parts(root)
         self.pins = pin_facts(root)
         self.pending = pending_rows(root)
@@ -695,7 +758,32 @@ class Sheet:
                 raise DatasheetError(f"{log}: no '# compN.dat: vin ... gain ...' line")
             self.sweep[c] = [(float(a), float(g)) for a, g in pts]
         self.model = self._model()
-        self.rows = [self._row(run, spec) for run in self.runs for spec in run.specs]
+        self.rows = [self._row(run, spec) for run in (self.A, self.B) for spec in run.specs]
+        self.crows = [self._row(self.C, spec) for spec in self.C.specs]
+        self.clk = {b: {c: self._clk_figures(b, c) for c in cs} for b in CLK_BENCHES}
+        self.logic = {b: self._clk_figures(b, self._one_corner(b)) for b in LOGIC_BENCHES}
+        self.clk_pins = clk_pin_facts(root)
+
+    def _one_corner(self, bench):
+        """The corner folder of a bench that runs once (its rows' corner)."""
+        cs = {c for sp in self.C.specs if sp["figure"].startswith(bench + ".")
+              for c in self.C.row_corners(sp)}
+        if len(cs) != 1:
+            raise DatasheetError(f"{self.C.limits_path}: the rows of bench {bench} hold {sorted(cs)}, "
+                                 f"not one corner")
+        return cs.pop()
+
+    def _clk_figures(self, bench, corner):
+        """A clocked bench's figures at a corner, or None where it printed none while
+        one of its rows is pending; else a missing or garbled log fails."""
+        log = self.C.bench_log(bench, corner)
+        try:
+            return figures_of(log)
+        except DatasheetError:
+            rows = [sp for sp in self.C.specs if sp["figure"].startswith(bench + ".")]
+            if any(self.C.status(sp)[1] for sp in rows):
+                return None
+            raise
 
     def _model(self):
         """{corner: figures} of the model bench, or None when the run holds none. A
@@ -830,10 +918,9 @@ def sec_intro(s):
             "## Block diagram", "", s.diagram]
 
 
-def summary_table(s):
-    head = ["row", "limit"] + s.cs + ["source"]
+def summary_rows(s, rows_in):
     rows = []
-    for run, spec, cells, _, _, src, _ in s.rows:
+    for run, spec, cells, _, _, src, _ in rows_in:
         nm = spec["name"] + (" (stretch)" if spec.get("stretch") else "") + \
             (f" (`signoff/{run.name}.toml`)" if run is not s.A else "")
         lim = f"{limit_text(spec)} {spec.get('unit', '')}".strip()
@@ -842,12 +929,24 @@ def summary_table(s):
         if spec.get("statistic"):
             lim += f", mean +/- 3 sigma of {spec.get('samples')} samples"
         rows.append([nm, lim] + [cells[c] for c in s.cs] + [f"{src} ({run.tag})"])
+    return rows
+
+
+def summary_table(s):
+    head = ["row", "limit"] + s.cs + ["source"]
+    rows = summary_rows(s, s.rows)
+    crows = summary_rows(s, s.crows)
+    for r, (_, spec, _, status, _, _, _) in zip(crows, s.crows):
+        r[0] = spec["name"] + ("" if status == "met" else f" ({status})")
     legend = (f"Figures from sign-off run A (`signoff/rakzdemod.toml`, {s.A.date:%Y-%m-%d}) and B "
               f"(`signoff/core.toml`, {s.B.date:%Y-%m-%d}). \"extracted core\": "
               f"{s.A.extraction() or 'the core extracted'} in the channel, the other blocks schematic. A figure in parentheses is printed by "
               f"the row's bench at a corner the row does not hold. \"not in this run\": the row's bench gave "
               f"no figure in the run (`signoff/pending`).")
-    return table(head, rows), legend
+    clocked = (f"The clocked mode, `rakzdemod_clk` (sign-off run C, `signoff/clocked.toml`, "
+               f"{s.C.date:%Y-%m-%d}, verdict {s.C.verdict}; its limits are the project's own, not locked; "
+               f"a row not met says so beside its name):")
+    return "\n\n".join([table(head, rows), clocked, table(head, crows)]), legend
 
 
 def sec_summary(s):
@@ -936,7 +1035,7 @@ def sec_rows(s):
                 lo, hi, u = min(v), max(v), spec.get("unit", "")
                 notes.append(f"- {spec['name']}: {run.where[(spec['name'], c0)]}: mean {f2((lo + hi) / 2, True)} "
                              f"{u}, sigma {(hi - lo) / 6:.3f} {u} (from the row's two figures).")
-    for run in s.runs:
+    for run in (s.A, s.B):
         for n in run.notes:
             if re.match(r"\w+: ", n) and n.split(":")[0] in {sp["name"] for sp in run.specs}:
                 notes.append(f"- {n} (run {run.tag}'s report).")
@@ -1111,6 +1210,131 @@ def sec_model(s):
     return L + ["", s.record("respiration.csv")]
 
 
+def fig_cell(figs, k, fmt="{:.4g}"):
+    if figs is None:
+        return "not in this run"
+    return fmt.format(figs[k]) if k in figs else "-"
+
+
+def figure_table(s, bench, names=None):
+    """Every figure a clocked bench printed (or those named), one row each, by corner."""
+    per = s.clk[bench]
+    if names is None:
+        names = []
+        for f in per.values():
+            names += [k for k in (f or {}) if k not in names]
+    return table(["figure"] + s.cs, [[f"`{k}`"] + [fig_cell(per[c], k) for c in s.cs] for k in names])
+
+
+def mc_line(rec, fname):
+    """One sentence on a leak_mc record: its source and its rejection's summary."""
+    if rec is None:
+        return f"`docs/records/{fname}`: not recorded yet."
+    meas = [r for r in rec.rows if r["sample"] != "nominal" and r["status"] == "measured"]
+    miss = [r["sample"] for r in rec.rows if r["sample"] != "nominal" and r["status"] != "measured"]
+    try:
+        ys = [float(r["rejection_db"]) for r in meas]
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{rec.path}: a measured sample without a rejection_db") from None
+    head = (f"`docs/records/{fname}` ({rec.meta['source']}; corner {rec.meta['corner']}; {rec.meta['date']}; "
+            f"`{rec.meta['command']}`): ")
+    if len(ys) < 2:
+        return head + f"{len(ys)} samples measured, too few for a mean and sigma."
+    worst, mean, m3 = mc_summary(ys)
+    return (head + f"{len(ys)} of {len(ys) + len(miss)} samples measured, rejection {worst:.1f} to {max(ys):.1f} dB, "
+            f"mean {mean:.1f} dB, mean - 3 sigma {m3:.1f} dB"
+            + (f"; not measured: {', '.join(miss)}" if miss else "") + ".")
+
+
+def sec_clocked(s):
+    C, pf = s.C, s.clk_pins
+    g, st, dm, lk = s.clk["gain_clk"], s.clk["startup_clk"], s.clk["demod_clk"], s.clk["leak_clk"]
+    src = C.source_of("gain_clk")
+    t_clk = 1 / pf["clk_f"]
+    L = ["## Clocked mode (rakzdemod_clk)", "",
+         f"The I channel with its LO made on chip (cells/rakzdemod_clk.sp): the logic rkz_lo "
+         f"(rtl/rkz_lo.sv) divides CLK by 8 into four phases of {eng(pf['clk_f'] / 8, 'Hz')} 45 deg apart; "
+         f"LOI = PH0 and LOQ = PH2 drive the quad's layers through rkz_lodrv_b and rkz_lodrv_t, between "
+         f"levels that rkz_lolev makes from the replica levels VLOB and VLOT. Sign-off run C "
+         f"({run_name(C)}; verdict {C.verdict}; {src}, the logic in Icarus "
+         f"through d_cosim, its outputs through dac bridges with {eng(pf['t_rise'], 's')} edges). Its "
+         f"limits (`signoff/clocked.limits.toml`) are the project's own: the clocked mode lies beyond the "
+         f"specification, whose locked rows hold the pin mode above.", "",
+         "### Pins", "",
+         table(["pin", "dir", "what"], [[p, d, w] for p, (d, w) in CLK_PINS.items()]), "",
+         f"Supply current at {' / '.join(s.cs)} (gain_clk bench): "
+         + s.per_corner(lambda c: fig_cell(g[c], "idd_ua", "{:.2f}")) + " uA. Outputs over the gain record: "
+         + s.per_corner(lambda c: (f"{fig_cell(g[c], 'outp_min_v', '{:.3f}')} to "
+                                   f"{fig_cell(g[c], 'outp_max_v', '{:.3f}')}")) + " V.", "",
+         "### Clock, reset and CREF", "",
+         f"- CLK {eng(pf['clk_f'], 'Hz')} (8 x f_LO), rising edges of the bench's clock from "
+         f"{eng(pf['clk_td'], 's')}; the counter moves on CLK's rising edge; every output is a flop's "
+         f"output (one clock-to-output delay).",
+         "- RSTN low clears the counter at once (PH = 0000, PHN = 1111, CREF = 0: both layers low, the "
+         "reset state); its release is taken through two flops, so the counter starts on the second CLK "
+         "edge after it. PH[k] is PH[k-1] one CLK later; each phase is high 4 of 8 clocks.",
+         "- CREF = PH0 XOR PH2, 100 kHz, high while the commutation sgn(LOI)*sgn(LOQ) is -1: an excitation "
+         "in phase with the commutation's fundamental starts rising at a CREF falling edge. After a reset "
+         "the counter, and CREF with it, may start one CLK later or earlier (a quarter of CREF's period); "
+         "CREF moves with it, so an excitation timed by CREF keeps its phase (design review L1).",
+         f"- Phases after reset (startup_clk bench, VDD ramped in 1 us, RSTN released at "
+         f"{eng(pf['startup_rst_t'], 's')}): the first LOI edge at the gates "
+         + s.per_corner(lambda c: fig_cell(st[c], "phases_clk", "{:.2f}"))
+         + f" CLK after RSTN rises ({' / '.join(s.cs)}); then the layers follow the 8-step cycle to the "
+           "record's end (the bench fails otherwise).",
+         "- CREF's first falling edge after " + f"{pf['exc_after'] * 1e6:g} us (demod_clk bench), RSTN "
+         "released at " + " and ".join(f"{t * 1e6:g} us ({k})" for k, t in pf["resets"].items()) + ": "
+         + "; ".join(f"{c} " + ", ".join(fig_cell(dm[c], f"exc_start_{k}_us", "{:.3f}") + f" us ({k})"
+                                         for k in pf["resets"]) for c in s.cs)
+         + f". One CLK is {t_clk * 1e6:g} us.", ""]
+    rows, notes = [], []
+    for run, spec, cells, status, why, srcr, bench in s.crows:
+        rows.append([spec["name"], spec.get("about", ""), f"`{spec['figure']}`",
+                     f"{limit_text(spec)} {spec.get('unit', '')}".strip(), ", ".join(run.row_corners(spec))]
+                    + [cells[c] for c in s.cs] + [status, srcr, f"{run.tag}: {bench} bench"])
+        if why:
+            notes.append(f"- {spec['name']}: pending: {why}")
+    L += ["### Rows", "", "Each row of `signoff/clocked.limits.toml` with its figure at each corner; status "
+          "from run C's report.", "",
+          table(["row", "what", "figure", "limit", "held at"] + s.cs + ["status", "source", "run"], rows), ""]
+    L += notes + ([""] if notes else [])
+    L += ["### The LO at the switch gates", "",
+          f"LO drivers' bench (lodrv), run C ({C.source_of('lodrv')}): the four lines at the quad's gates in "
+          f"the channel, their levels and the drivers' and levels' currents.", "",
+          figure_table(s, "lodrv"), "",
+          "From the gain_clk bench's 2 ms record (the same transient as the gain row): LOIP's own second "
+          "harmonic (the leak's carrier), each layer's duty and the layers' skew (each LOQ edge less the LOI "
+          "edge a quarter period before it, worst of the record; and its mean).", "",
+          figure_table(s, "gain_clk", ["loip_h1_mv", "loip_h2_dbc", "duty_loi_pct", "duty_loq_pct", "skew_ns",
+                                       "skew_mean_ns"]), "",
+          "### Gain, demodulation and self-mixing", "",
+          figure_table(s, "gain_clk", ["vin_mv", "vif_mv", "residue_pct", "gain_db"]), "",
+          "demod_clk: the excitation started at a CREF falling edge that a short run found, after each of "
+          "the two reset instants; the gain is the output DC step over the input step projected on CREF's "
+          "fundamental (the projection on the commutation at the gates beside it).", "",
+          figure_table(s, "demod_clk"), "",
+          "leak_clk: the pin mode's leak measurement (benches/leak.py) on the clocked channel, 0.5 pF from "
+          "the on-chip LOIP line (then LOQP) onto INP, against the clocked Gilbert variant (bottom layer at "
+          "100 kHz, top layer held, from the bench's own sources); gap_db is the Gilbert variant's "
+          "1 kHz-IF gain over the channel's.", "",
+          figure_table(s, "leak_clk", ["rejection_db", "offset_channel_uv", "offset_gilbert_uv", "floor_uv",
+                                       "inj_loip_uv", "inj_loip_expected_uv", "gain_channel_db",
+                                       "gain_gilbert_db", "gap_db"]), "",
+          "Under mismatch, both modes (the leak bench and the clocked leak bench over 10 samples at tt, "
+          "outside CI):", "",
+          "- pin mode: " + mc_line(s.recs.get("leak_mc.csv"), "leak_mc.csv"),
+          "- clocked mode: " + mc_line(s.recs.get("leak_mc_clk.csv"), "leak_mc_clk.csv"), "",
+          "### The logic", "",
+          "rkz_lo's Icarus bench (rtl) and its OpenROAD-flow-scripts run on sky130hd (flow: slow and fast "
+          "corners with a 5 % derate, the router's and the kit's KLayout DRC, LVS by Magic and netgen "
+          "against the flow's netlist), run C, each run once:", "",
+          table(["figure", "value"],
+                [[f"`{b}.{k}`", f"{v:.6g}"] for b in LOGIC_BENCHES for k, v in (s.logic[b] or {}).items()]
+                or [["-", "not in this run"]]), "",
+          s.link("rkz_lo.png", "the routed logic", s.root / "docs")]
+    return L
+
+
 def sec_open(s):
     rows = []
     for k, why in s.pending:
@@ -1123,7 +1347,7 @@ def sec_open(s):
 
 
 SECTIONS = (sec_runs, sec_intro, sec_summary, sec_pins, sec_conditions, sec_rows, sec_gain, sec_leak, sec_lo,
-            sec_noise, sec_startup, sec_supply, sec_core, sec_crossings, sec_model, sec_open)
+            sec_noise, sec_startup, sec_supply, sec_core, sec_crossings, sec_model, sec_clocked, sec_open)
 
 
 README_START = "<!-- summary: generated by make datasheet (tools/datasheet.py); do not edit by hand -->"
@@ -1150,7 +1374,7 @@ def generate(root, signoff, rdir, out, summary_out, plots, readme_out=None):
     summary_out.parent.mkdir(parents=True, exist_ok=True)
     summary_out.write_text(
         f"<!-- Generated by `make datasheet` (tools/datasheet.py) from the sign-off runs of "
-        f"{s.A.date:%Y-%m-%d} ({run_name(s.A)}; {run_name(s.B)}); do not edit by hand. -->\n\n"
+        f"{s.A.date:%Y-%m-%d} ({run_name(s.A)}; {run_name(s.B)}; {run_name(s.C)}); do not edit by hand. -->\n\n"
         f"{t}\n\n{legend} Datasheet: `docs/datasheet.md`.\n")
     if readme_out is not None:
         readme_out = Path(readme_out)

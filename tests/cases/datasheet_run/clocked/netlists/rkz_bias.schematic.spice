@@ -1,0 +1,1 @@
+* test case: stands for a schematic

@@ -1,0 +1,1 @@
+* test case: stands for the core's extraction

@@ -35,6 +35,20 @@ and LO sweeps). The datasheet is `docs/datasheet.md`.
  rkz_core = rkz_gm + rkz_quad + rkz_load (drawn: layout/); rakzdemod = the whole channel
 ```
 
+The clocked mode, `rakzdemod_clk` (cells/rakzdemod_clk.sp): the same channel with the
+LO made on chip from a 400 kHz clock, beyond the specification (the architecture's
+"Beyond the specification"); the pin-mode channel above stays as specified.
+
+```
+ CLK 400 kHz, RSTN --> rkz_lo (rtl/rkz_lo.sv: Johnson counter, 8 phases of 50 kHz) --> CREF (100 kHz)
+                          | PH0/PHN0 (0 deg)            | PH2/PHN2 (90 deg)
+                          v                             v
+                   rkz_lodrv_b --LOIP/LOIN-->   rkz_lodrv_t --LOQP/LOQN--> quad top layer
+                     ^ VLOBH/VLOBL       quad bottom layer   ^ VLOTH/VLOTL
+                   rkz_lolev (levels VLOB +/- 0.2 V, VLOT + 0.1 / - 0.3 V) <- VLOB, VLOT, NB of rkz_bias
+ electrodes -1nF- INP/INN -- rkz_inbias (1 Mohm to VGM) -> rkz_core, rkz_cmfb, rkz_ifcap, rkz_buf x2 as above
+```
+
 | cell | what it is |
 |---|---|
 | `rkz_gm` | nfet_01v8 pair 48/0.5, R_DEG 2.81 kohm res_high_po (two 4.9 um units), two 30 uA sinks |
