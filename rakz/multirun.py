@@ -86,11 +86,13 @@ def set_params(lines, params):
     return lines
 
 
-def deck(bench, params=None, swap=None, root=ROOT):
+def deck(bench, params=None, swap=None, root=ROOT, netlist=None):
     """The text of one run of bench deck `bench` (a path) under signoff's header and
-    netlist, with its parameters set and its includes swapped as given."""
-    header, netlist = signoff_files()
-    body = expand(bench, root, listed_cells(netlist), swap)
+    netlist (or `netlist`, a changed copy of it), with its parameters set and its
+    includes swapped as given."""
+    header, listed = signoff_files()
+    netlist = netlist or listed
+    body = expand(bench, root, listed_cells(listed), swap)
     title, rest = body[0], body[1:]
     rest = set_params(rest, params or {})
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *rest, ""])
