@@ -437,6 +437,7 @@ def test_clocked_known_cells(tmp_path):
     assert "| `loip_h2_dbc` | -70.1 | -66.2 | -72.3 |" in sec
     assert "| `gain_b_vv` | 11.62 | 12.03 | 10.44 |" in sec
     assert "| `gap_db` | 0.1 | 0.11 | 0.12 |" in sec
+    assert "| `pm_deg` | 67.1 | 66.3 | 68.5 |" in sec
     assert "| `flow.cells` | 34 |" in sec
     assert "- lo_level_dip: pending: 1.52 mV at ss against 1 mV (test case)" in sec
     # the startup deck's own reset instant, not the board's default

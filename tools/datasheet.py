@@ -133,7 +133,7 @@ CLK_PINS = {
 }
 # the clocked channel's benches whose logs the page reads, by corner (the logic's
 # two run once, in the folder of their rows' corner)
-CLK_BENCHES = ("gain_clk", "demod_clk", "leak_clk", "startup_clk", "lodrv")
+CLK_BENCHES = ("gain_clk", "demod_clk", "leak_clk", "startup_clk", "lodrv", "lolev")
 LOGIC_BENCHES = ("rtl", "flow")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -1302,6 +1302,9 @@ def sec_clocked(s):
           f"LO drivers' bench (lodrv), run C ({C.source_of('lodrv')}): the four lines at the quad's gates in "
           f"the channel, their levels and the drivers' and levels' currents.", "",
           figure_table(s, "lodrv"), "",
+          f"The levels' regulators (lolev bench, run C, schematic): each loop broken at its OTA's gate, its "
+          f"crossover and phase margin (the row lo_level_pm holds the least).", "",
+          figure_table(s, "lolev"), "",
           "From the gain_clk bench's 2 ms record (the same transient as the gain row): LOIP's own second "
           "harmonic (the leak's carrier), each layer's duty and the layers' skew (each LOQ edge less the LOI "
           "edge a quarter period before it, worst of the record; and its mean).", "",
