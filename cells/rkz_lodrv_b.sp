@@ -76,6 +76,11 @@ XPC   DR  PGB VH  VH  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 * leaves triode and kicks PGB through its gate-drain capacitance; this keeps the
 * kick to a few mV. L=2 so the bypass acts within a nanosecond.
 XCPG  VH  PGB VH  VH  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10
+* start-up clamp: from power-up PGB follows VH through XCPG and only the shifter's
+* 15 nA would pull it down (0.5 V in 5 pF: over 100 us). XUPG, a diode from PGB to DP,
+* lets the reference current take it down while PGB stands above DP by a threshold;
+* in operation PGB sits 0.2 V under DP and XUPG is off.
+XUPG  PGB PGB DP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- fall: N side at VL
 * XNR: the N unit, 0.5/2 lvt at 0.4 uA (moderate inversion); NGB stays 0.19 V under
@@ -88,6 +93,10 @@ XNOP  NP  NGB VL  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd
 XNON  NN  NGB VL  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 * XCNG: NGB bypass to VL, as XCPG.
 XCNG  VL  NGB VL  VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10
+* start-up clamp: NGB follows VL through XCNG and only 15 nA would lift it; XUNG, a
+* diode from DR to NGB, lets the P copy's current lift it while DR stands above NGB by
+* a threshold; in operation NGB sits 0.2 V over DR and XUNG is off.
+XUNG  NGB NGB DR  VH  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- load shaping
 * XKP/XKN: kick capacitors, 8/8 lvt MOS to VSS on the P outputs' drains (about

@@ -54,6 +54,11 @@ XPC   DR  PGB VH  VH  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.
 * leaves triode and kicks PGB through its gate-drain capacitance; this keeps the
 * kick to a few mV. L=2 so the bypass acts within a nanosecond.
 XCPG  VH  PGB VH  VH  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10
+* start-up clamp: from power-up PGB follows VH through XCPG and only the shifter's
+* 15 nA would pull it down (0.5 V in 5 pF: over 100 us). XUPG, a diode from PGB to DP,
+* lets the reference current take it down while PGB stands above DP by a threshold;
+* in operation PGB sits 0.2 V under DP and XUPG is off.
+XUPG  PGB PGB DP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- fall: N side at VL
 * p-well at VL (deep n-well): no body effect, the gates stay under VDD at ss.
@@ -69,6 +74,10 @@ XNOP  NP  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=3.45 l=1 ad=1.0 as=1.0 pd=7.
 XNON  NN  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48 m=22
 * XCNG: NGB bypass to VL, as XCPG.
 XCNG  VL  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10
+* start-up clamp: NGB follows VL through XCNG and only 15 nA would lift it; XUNG, a
+* diode from DR to NGB, lets the P copy's current lift it while DR stands above NGB by
+* a threshold; in operation NGB sits 0.2 V over DR and XUNG is off.
+XUNG  NGB NGB DR  VH  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- load shaping
 * XKP/XKN: kick capacitors, 9.4/9.4 lvt MOS to VSS on the P outputs' drains (about

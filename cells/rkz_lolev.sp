@@ -94,6 +94,11 @@ XRQBL GBL PT  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218
 XPNBL VLOBL GBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=35
 * bypass: 8 x 20/20 lvt (about 29 pF; lvt, so that it is inverted at 0.58 V, ff).
 XCBL  VSS VLOBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+* start-up: the level only sinks, so from 0 V it would rise on its standing loads
+* alone (about 1 uA into 37 pF: 70 us). XUBL, a follower from VDD on the reference,
+* lifts it to about VLOB - 0.4 V within a microsecond and is off at the level
+* (V_GS 0.2 V, well under its threshold with body effect: nA at ff, 70 C).
+XUBL  VDD VLOB VLOBL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- VLOTH = VLOT + 0.1 V
 * as VLOBH, R_A 200 kohm
@@ -126,5 +131,7 @@ XRNTL GTL GTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XRQTL GTL PT  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPNTL VLOTL GTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=35
 XCTL  VSS VLOTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+* start-up follower, as XUBL (V_GS 0.3 V at the level, with 1 V of body bias)
+XUTL  VDD VLOT VLOTL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends rkz_lolev

@@ -231,12 +231,13 @@ def startup_record(folder, t_lo_start=10e-6 + 2.2 * T_CLK, q_first=False, rst=Tr
 
 
 def test_startup_clk_known_answer(tmp_path, monkeypatch, capsys):
-    _, final = startup_record(tmp_path)
+    _, final = startup_record(tmp_path, tau=2e-6)
     at_run(monkeypatch, tmp_path, vdd=1.8)
     f = run_ok(startup_clk, capsys)
-    # 1 % of an exponential from zero: tau * ln(100)
-    assert f["t_start_us"] == pytest.approx(0.5 * math.log(100), rel=0.01)
-    # the LOI differential crosses zero half a ramp after its rise
+    # an exponential from zero with tau = 2 us, as means over 2.5 us periods: the
+    # fourth period's mean is 1.34 % short, the fifth's 0.38 %: settled at 10 us
+    assert f["t_start_us"] == pytest.approx(10.0, abs=1e-6)
+    # from the CLK edge (its 0.9 V crossing, half a ramp in) at which LOI rises
     assert f["phases_clk"] == pytest.approx(2.2 + EDGE / 2 / T_CLK, abs=0.01)
     assert f["vloth_v"] == pytest.approx(final["vloth"], rel=1e-6)
 
@@ -251,6 +252,14 @@ def test_startup_clk_no_reset(tmp_path, monkeypatch, capsys):
     startup_record(tmp_path, rst=False)
     at_run(monkeypatch, tmp_path, vdd=1.8)
     run_fails(startup_clk, capsys, "RSTN rises 0 times")
+
+
+def test_startup_clk_late_start(tmp_path, monkeypatch, capsys):
+    # the layers start in order half an LO period later: the count follows
+    startup_record(tmp_path, t_lo_start=10e-6 + 6.2 * T_CLK)
+    at_run(monkeypatch, tmp_path, vdd=1.8)
+    f = run_ok(startup_clk, capsys)
+    assert f["phases_clk"] == pytest.approx(6.2 + EDGE / 2 / T_CLK, abs=0.01)
 
 
 def test_startup_clk_slow_level(tmp_path, monkeypatch, capsys):
