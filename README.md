@@ -60,6 +60,10 @@ LO made on chip from a 400 kHz clock, beyond the specification (the architecture
 | `rkz_bias` | beta multiplier (K = 4) with start-up, V_GS/R current, buffered replica levels |
 | `rkz_pinbias` | six 1 Mohm res_high_po pin resistors |
 | `rkz_core` (drawn) | rkz_gm, rkz_quad and rkz_load stacked on one axis, 129.6 x 225.5 um (29,209 um^2 by signoff), 2,235 fF of extracted wiring capacitance (`make pex`); DRC zero (KLayout deck and Magic), LVS match; plot: docs/rkz_core.png |
+| `rkz_lo` (clocked mode) | rtl/rkz_lo.sv: four-stage self-correcting Johnson counter on CLK (400 kHz), RSTN released through two flops; PH[3:0], PHN[3:0] and CREF = PH0 XOR PH2, each a flop's output; 34 sky130_fd_sc_hd cells routed by flow/ |
+| `rkz_lodrv_b`, `rkz_lodrv_t` (clocked mode) | one driver a layer: each line a current-starved stage on its levels (PMOS source from VH, NMOS sink to VL, behind switches), rise and fall from one 0.4 uA reference through level-shifted mirror diodes, kick capacitors for the quad's common-mode charge; the top variant's N side in a p-well at VL |
+| `rkz_lolev` (clocked mode) | the drivers' levels VLOB +/- 0.2 V and VLOT + 0.1 / - 0.3 V: four regulators (OTA and pass device; H levels source, L levels sink), each level less I_A x R_A held at its replica level, about 29 pF of MOS bypass a level |
+| `rkz_inbias` (clocked mode) | the two 1 Mohm input resistors of rkz_pinbias (no LO pins) |
 
 ## Results
 
@@ -137,18 +141,27 @@ Recorded runs outside CI:
 
 ## Use
 
-The main job, every bench at the typical corner side by side, each in its own
-run folder under build/bench/ (or one corner, temperature or bench):
+The main job, every bench of both modes at the typical corner side by side, each
+in its own run folder under build/bench/ (or one corner, temperature or bench): the
+pin mode's benches through `signoff/rakzdemod.toml`, the clocked channel's (`lodrv`,
+`lolev`, `gain_clk`, `demod_clk`, `leak_clk`, `startup_clk`, and the logic's `rtl`
+and `flow`) through `signoff/clocked.toml`:
 
     make bench                       # CORNER=tt by default, JOBS=6 at once
     make bench CORNER=ss TEMP=-10 BENCH=compression
+    make bench CORNER=ff BENCH="gain_clk leak_clk"
 
 The benches simulate the drawn core, so build its GDS first (`make gds`, or
-`make layout` for the GDS and its plot docs/rkz_core.png).
+`make layout` for the GDS and its plot docs/rkz_core.png); the clocked benches also
+need the logic compiled for Icarus (`make vvp`, build/rtl/rkz_lo.vvp), which
+`make bench` builds when it is missing. Icarus runs once in an ngspice process, so a
+clocked bench that needs several transients (demod_clk, leak_clk) is a command bench
+that makes one process a run (rakz/multirun.py, design notes, note 34).
 
 The test command (CI runs it through `.ci/run`): the measurement code's pytest
-tests, the core's GDS from its scripts, then `signoff run` on each configuration
-in `signoff/` (the drawn core, then the channel):
+tests, the model and the logic compiled, the core's GDS from its scripts, then
+`signoff run` on each configuration in `signoff/` (the clocked channel, the drawn
+core, then the pin-mode channel):
 
     make test
 
@@ -172,6 +185,12 @@ samples at tt, each sample's rejection, the worst and mean - 3 sigma),
 `make pex` (extraction and the core's wiring capacitance). `make bench` also runs
 `bias`, the bias block's own bench, which no locked row uses.
 
+The clocked mode: `make leak-mc-clk SEED=7` (the clocked leak bench over 10
+mismatch samples at tt, recorded in docs/records/leak_mc_clk.csv beside the pin
+mode's); the logic alone: `make rtl` (its Icarus bench), `make flow` (rkz_lo through
+OpenROAD-flow-scripts on sky130hd in build/flow, timing at the slow and fast corners,
+DRC and LVS), `make docs/rkz_lo.png` (the routed layout's plot).
+
 The model: `make osdi` compiles it; `make model [CORNER=tt]` runs the model bench
 (the block runs, the parameters, the card build/model/card_CORNER.sp, the model's
 gain and the transistors' on the gain bench's 2.5 ms record, and the time of each
@@ -183,9 +202,11 @@ docs/datasheet.md and its plots from a finished sign-off run
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF, Magic, netgen and KLayout (with its Python
-module, `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
-matplotlib and pytest, and `signoff`, the sign-off command of this machine, which draws nothing:
+The project needs ngspice 45 (with XSPICE's d_cosim and Icarus's ivlng library),
+Icarus Verilog 13, OpenVAF, Magic, netgen and KLayout (with its Python module,
+`$PYTHON_EXE`), Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under
+`$FLOW_HOME` (platform sky130hd), the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine, which draws nothing:
 it runs the benches at every corner, checks the drawn core (DRC, LVS, extraction)
 and judges each figure against the locked limits. Its last line is the verdict:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
@@ -193,12 +214,15 @@ fails is on the pending list (`signoff/pending`), which is the channel's state n
 
 ## Layout of the repository
 
-- `cells/` one SPICE subcircuit a block; `rkz_core.sp` and `rakzdemod.sp` are the
-  levels above, included by the decks.
+- `cells/` one SPICE subcircuit a block; `rkz_core.sp`, `rakzdemod.sp` and
+  `rakzdemod_clk.sp` (the clocked channel) are the levels above, included by the decks.
+- `rtl/` the LO logic `rkz_lo.sv`, its Icarus bench and the bench's runner; `flow/`
+  its OpenROAD-flow-scripts configuration, constraints and the flow's runner.
 - `layout/` the core's Magic scripts, one a block and one for the core, and the
   plot and wiring-capacitance scripts.
-- `benches/` the board fixture `board.sp`, one ngspice deck a figure and its
-  Python post script.
+- `benches/` the board fixture `board.sp` (and `board_clk.sp`, its clock and reset
+  for the clocked channel), the logic's d_cosim wrapper `rkz_lo.sp` and the Gilbert
+  variant's stand-in for it, one ngspice deck a figure and its Python post script.
 - `rakz/` measurement code (`measure.py`), the post scripts' shared parts, the
   netlist classifier, and the side-by-side run driver.
 - `model/` the Verilog-A model; `benches/model.py` its bench (block runs, card, agreement).
