@@ -15,8 +15,8 @@
 * for the top pair's larger gates.
 *
 * Static current 1.0 uA at tt, as rkz_lodrv_b. Bodies: PMOS in an n-well at VH (but
-* XPFD/XPFC at VDD); the N side's NMOS in a p-well at VL; the sinks from NB in the
-* substrate.
+* XPFD/XPFC at VDD); the N side's NMOS in a p-well at VL; the sinks from NB and the
+* start-up mirror XUD/XUM in the substrate.
 * Sizes from ngspice runs at tt/ss/ff (schematic), the lodrv bench in the channel.
 * ad/as/pd/ps: W*0.29 and 2*(W+0.29) (per unit where m is given).
 
@@ -74,10 +74,20 @@ XNOP  NP  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=3.45 l=1 ad=1.0 as=1.0 pd=7.
 XNON  NN  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=3.45 l=1 ad=1.0 as=1.0 pd=7.48 ps=7.48 m=22
 * XCNG: NGB bypass to VL, as XCPG.
 XCNG  VL  NGB VL  VL  sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10
-* start-up clamp: NGB follows VL through XCNG and only 15 nA would lift it; XUNG, a
-* diode from DR to NGB, lets the P copy's current lift it while DR stands above NGB by
-* a threshold; in operation NGB sits 0.2 V over DR and XUNG is off.
-XUNG  NGB NGB DR  VH  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: NGB follows VL through XCNG and only XPFC's 15 nA would lift it (about
+* 0.8 V in 5 pF: over 100 us). While XNR takes less than XPC gives, DR rises to VH
+* and XUO (XPC's unit with its source on DR) takes the difference; what passes XUT
+* runs the diode XUD, and XUM pulls PF down with 8 times that: XPFC lifts NGB with a
+* few uA until XNR carries XPC's current. In operation DR sits 0.2 to 0.33 V under
+* VH, XUT holds SU at VSS and XUM is off: no static current.
+* XUO: 8/1 lvt as XPC, n-well at VH: it passes XPC's current only with DR near VH,
+* and a few nA with DR where it runs (4 nA at ff, 70 C, 1 % of I_REF).
+XUO   SU  PGB DR  VH  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* XUT: 0.42/15 of NB (15 nA; 30 nA at ff, 70 C): XUO's leak in operation stays under it.
+XUT   SU  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XUD/XUM: 1/1 diode and 8 copies: a few uA from PF, NGB's 5 pF charged in 1 to 2 us.
+XUD   SU  SU  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUM   PF  SU  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 
 * ---------------------------------------------------------------- load shaping
 * XKP/XKN: kick capacitors, 9.4/9.4 lvt MOS to VSS on the P outputs' drains (about
