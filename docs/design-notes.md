@@ -578,3 +578,75 @@ the other blocks schematic, unless a figure says otherwise.
     The open item is `flow_make_lvs` in `signoff/pending`. The flow also writes its
     port shapes on datatype 16 only; flow/run.py copies them to 20 before the kit's
     KLayout DRC deck reads the GDS.
+
+39. **The quad's common-mode charge shifted the LO crossing.** The switch pair's common
+    source follows the falling gate down and pulls both gates with it through their
+    gate-source capacitance: in the channel, ideally matched drivers crossed about
+    100 mV under the centre (bottom -100, top -92 mV) and each line's rise lagged its
+    fall by 14 ns. Grounded capacitance on the lines scales the crossing error by 1/C
+    but leaves the delay error at dQ/I (+1 pF: -31 mV, +3 pF: -13 mV, 14 ns both
+    times). Fix: a kick capacitor on each P output's drain, charged to VH while its
+    line is low, hands the rising line that charge as its edge starts, and a fixed
+    1 pF on each line makes what is left a small share over the corners. Kicks tried
+    in the bottom driver at tt: 200 fF -53 mV, 400 fF -18 mV; the 8/8 MOS kick -1 to
+    +2 mV (lodrv bench, schematic drivers, extracted core).
+
+40. **Switches barely on at ss; a rise/fall ratio that moved with the corner.** A
+    shortest pfet_01v8 with its source near 1 V dropped 0.27 V at 6 uA and an
+    nfet_01v8 near VL, under body effect, 0.34 V: the fall current fell 20 to 25 % at
+    ss. Fix: lvt switches 4/0.35. Plain diode references sat at V_GS (0.5 to 0.7 V)
+    while the outputs cross at about 0.2 V, and the VDD-fed copy feeding the N
+    reference lost headroom at ss: the fall-to-rise ratio ran from 0.95 to 1.05. Fix:
+    level-shifted references (a shifter at a hundredth of the density puts the
+    reference at the outputs' V_DS) and the N reference fed from VH by a P copy.
+    An output leaving triode kicked its gate line by 37 mV at each edge start (half
+    its gate as gate-drain capacitance): smaller outputs and 5 pF bypasses to each
+    gate line's own level.
+
+41. **The top layer's N side cannot run from the substrate.** VLOTL is 1.04 V at ss,
+    where a substrate NMOS needs over 0.6 V of V_GS, its gate above VDD; a native
+    nfet_03v3_nvt sat at V_GS of about 0 with its diode in triode (fall-to-rise ratio
+    0.93 to 1.5). Fix: the top driver's N reference, outputs and bypass in a p-well at
+    VL (deep n-well), its switches all PMOS.
+
+42. **Second harmonic from slow tails.** P outputs in moderate inversion slowed the last
+    part of each rise (top lines -58 dBc); 8/1 P units in weak inversion give -73 to
+    -84 dBc. Slowing the L levels' loops (two replica units, for phase margin) made a
+    line's two half-waves recover with different tails (bottom -55.8 dBc); the 35:1
+    replica kept, the margin taken from 1/1 mirrors and a 0.37 uA tail, so the H and L
+    loops cross over together: -61 to -64 dBc, at least 66 deg of margin. An lvt
+    pass at L = 0.35 leaked more than its load at ff, 70 C (VLOBH at 1.91 V): L = 1 lvt
+    PMOS pass, nfet_01v8 L = 0.5 NMOS pass. Kit limits met on the way: the sky130 NMOS
+    bins end at L = 20.2 um (an L = 30 decap found no model) and nfet_01v8 W = 0.42
+    L = 20 stops at ss ("Pclm is not positive"): the small sinks are L = 15.
+
+43. **The clocked LO started in 70 us.** startup_clk (VDD ramped in 1 us from a dead
+    operating point, RSTN at 10 us) gave t_start 75.6 us and the first LO edge 10.3 CLK
+    after RSTN at tt. Three causes, each fixed in turn: (1) the sinking levels VLOBL
+    and VLOTL only sink, so from 0 V they rose on their standing loads alone (about
+    1 uA into 37 pF); a follower from VDD on each one's reference (XUBL, XUTL, lvt,
+    off at the level by 0.2 to 0.3 V of V_GS) lifts each within a microsecond. (2) Each
+    driver's P gate line follows VH through its bypass and only the shifter's 15 nA
+    pulled it down; a diode XUPG from the line to DP lets the reference current do it.
+    (3) The N gate line follows VL and only 15 nA lifted it, and it must end above DR
+    and near or above VH: a first clamp from DR (XUNG) could lift it only to DR less a
+    threshold and was removed. Fix: a detector on DR, which XPC pushes to VH while the
+    N reference is off: a copy of XPC with its source on DR (XUO) takes the surplus,
+    past a 15 nA sink it is mirrored 8-fold onto PF, and the shifter's mirror XPFC
+    lifts NGB with a few uA; in operation DR sits 0.2 to 0.33 V under VH and the path
+    is off (3.8 nA at ff, 70 C). At ff the top NGB overshoots to 1.57 V (1.36 V final)
+    before PGB settles and is back by 3.5 us, before RSTN. The start-up bench also
+    read each level sample by sample, and an edge's 20 to 25 mV dip is over 1 % of a
+    level: it now reads each level's mean over every CLK period, and counts the phases
+    to the CLK edge from which the gate lines run in order to the end of the record.
+    After: t_start 5 / 12.5 / 5 us, phases 2.2 CLK at tt / ss / ff; every lodrv row
+    within 0.07 mV of crossing and 0.5 dB of h2 of its value before.
+
+44. **The levels' loop gain from the reference was wrong.** The first lolev bench drove
+    each regulator's reference (VLOB, VLOT) and took T = G / (1 - G) from the level (or
+    the feedback node) over the reference: it gave a negative T at low frequency. The
+    level follows its reference at 1 / beta, a little above 1 (I_A's source has a
+    finite output resistance), and the OTA's common-mode rejection (about 4,000) falls
+    under the loop gain below a few kHz. Fix: the bench breaks each loop at the gate of
+    its OTA's feedback-side input in a copy of the listed netlist (a test source in
+    series; the gate draws no current) and reads T = -V(node) / V(gate).
