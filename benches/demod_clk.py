@@ -28,7 +28,7 @@ RECORD = benchio.CHANNEL + ["cref"]
 RESETS = {"a": 2.0e-6, "b": 4.5e-6}   # RSTN release times (s): one CLK apart
 PRE_STOP = 40e-6                      # the short run: CREF's first edges
 EXC_AFTER = 10e-6                     # the excitation starts at a CREF fall after this
-T0, T1 = 0.25e-3, 0.75e-3             # 25 LO periods, as the pin mode's demod bench
+T0, T1 = 0.1e-3, 0.4e-3               # 15 LO periods (design notes, note 45)
 F_REF, F_LO = 100e3, 50e3
 EDGE_TOL = 10e-9                      # the main run's CREF edge against the short run's
 

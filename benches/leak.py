@@ -25,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
+# the windows of benches/leak.sp's runs; benches/leak_clk.py sets its own before run()
 T0, T1 = 0.25e-3, 1.25e-3              # gain runs: one 1 kHz period
 D0, D1 = 0.2e-3, 0.4e-3                # DC runs: whole LO periods after the start
 A_LO = 0.2

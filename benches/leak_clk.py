@@ -27,19 +27,22 @@ from rakz import benchio, multirun  # noqa: E402
 DECK = ROOT / "benches" / "leak_clk.sp"
 AC_DECK = ROOT / "benches" / "leak_clk_ac.sp"
 GILBERT = {"$ROOT/benches/rkz_lo.sp": "$ROOT/benches/rkz_lo_gilbert.sp"}
-# run: (Gilbert variant, excitation, leak from LOIP, leak from LOQP, stop, step, largest step);
-# the windows and the reasons for each length are leak.py's and the pin mode's deck's
+# run: (Gilbert variant, excitation, leak from LOIP, leak from LOQP, stop, step, largest step)
 RUNS = {
-    "s_gain":   (False, "50u", 0, 0, "1.25m", "25n", "75n"),
-    "g_gain":   (True, "50u", 0, 0, "1.25m", "25n", "75n"),
-    "s_floor":  (False, 0, 0, 0, "0.4m", "25n", "75n"),
-    "s_floor2": (False, 0, 0, 0, "0.4m", "20n", "60n"),
-    "s_loi":    (False, 0, "0.5p", 0, "0.4m", "25n", "75n"),
-    "s_loq":    (False, 0, 0, "0.5p", "0.4m", "25n", "75n"),
-    "g_floor":  (True, 0, 0, 0, "0.4m", "25n", "75n"),
-    "g_floor2": (True, 0, 0, 0, "0.4m", "20n", "60n"),
-    "g_loi":    (True, 0, "0.5p", 0, "0.4m", "25n", "75n"),
+    "s_gain":   (False, "50u", 0, 0, "1.1m", "25n", "75n"),
+    "g_gain":   (True, "50u", 0, 0, "1.1m", "25n", "75n"),
+    "s_floor":  (False, 0, 0, 0, "0.25m", "25n", "75n"),
+    "s_floor2": (False, 0, 0, 0, "0.25m", "20n", "60n"),
+    "s_loi":    (False, 0, "0.5p", 0, "0.25m", "25n", "75n"),
+    "s_loq":    (False, 0, 0, "0.5p", "0.25m", "25n", "75n"),
+    "g_floor":  (True, 0, 0, 0, "0.25m", "25n", "75n"),
+    "g_floor2": (True, 0, 0, 0, "0.25m", "20n", "60n"),
+    "g_loi":    (True, 0, "0.5p", 0, "0.25m", "25n", "75n"),
 }
+# the windows: the gain runs one 1 kHz period from 0.1 ms, the DC runs 0.15..0.25 ms (5 LO
+# periods of the channel, 10 of the Gilbert variant); the clocked channel has no LO pins
+# to settle (design notes, note 45)
+GAIN_WINDOW, DC_WINDOW = (0.1e-3, 1.1e-3), (0.15e-3, 0.25e-3)
 AC_FILES = ("leak_ac_s.txt", "leak_ac_q.txt", "leak_ac_g.txt")
 
 
@@ -69,7 +72,9 @@ def run():
         os.link(dirs["ac"] / f, dst)
     # the Gilbert variant's square LO and the square leak it carries are in phase:
     # their product has no 200 kHz line, and its DC against the floor proves it
-    gains = leak_measure().run(gilbert_lines=())
+    leak = leak_measure()
+    (leak.T0, leak.T1), (leak.D0, leak.D1) = GAIN_WINDOW, DC_WINDOW
+    gains = leak.run(gilbert_lines=())
     benchio.emit("gap_db", gains["gilbert"] - gains["channel"])
 
 

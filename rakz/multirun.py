@@ -98,10 +98,13 @@ def deck(bench, params=None, swap=None, root=ROOT, netlist=None):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *rest, ""])
 
 
-def run_all(decks, work, jobs=None):
+JOBS = 4   # runs at once: a command bench runs beside signoff's other benches
+
+
+def run_all(decks, work, jobs=JOBS):
     """Run each deck of {name: text} in its own folder under `work`, `jobs` at a
-    time (all at once by default); return {name: folder}. Raises on the first run
-    that fails, after all have ended."""
+    time; return {name: folder}. Raises on the first run that fails, after all
+    have ended."""
     work = Path(work)
     init = work / "spiceinit"
     init.mkdir(parents=True, exist_ok=True)
@@ -119,7 +122,7 @@ def run_all(decks, work, jobs=None):
 
     if not decks:
         raise MeasureError("no runs to make")
-    with ThreadPoolExecutor(jobs or len(decks)) as pool:
+    with ThreadPoolExecutor(min(jobs, len(decks))) as pool:
         futs = {name: pool.submit(one, name, text) for name, text in decks.items()}
         errors, done = [], {}
         for name, f in futs.items():
