@@ -650,3 +650,30 @@ the other blocks schematic, unless a figure says otherwise.
     under the loop gain below a few kHz. Fix: the bench breaks each loop at the gate of
     its OTA's feedback-side input in a copy of the listed netlist (a test source in
     series; the gate draws no current) and reads T = -V(node) / V(gate).
+
+45. **The clocked configuration took 23 minutes.** Its first whole sign-off run
+    (`signoff run signoff/clocked.toml`, SIGNOFF PASS, every row met) took 22 min 51 s of
+    wall time and 157 min of CPU on 8 cores, with up to 50 simulations at once (signoff
+    runs the benches side by side and the command benches started all their runs
+    together): with the pin mode's configuration after it, CI would have passed its
+    30 minutes. Cause: the clocked channel simulates four to six times slower than the
+    pin mode a simulated millisecond (a leak run without leak: 85 s for 0.4 ms at tt,
+    21,000 points, half of them under 1 ns around the logic's events; 2,071 equations
+    against the pin mode's fewer, the drivers and levels adding about 160 MOS devices,
+    so each point costs about 4 ms against 1.8 ms), and its benches kept the pin mode's
+    lengths. Changing the dac bridges' edges from 1 to 5 ns saved 17 % and bridging
+    only the outputs in use 3 %: neither was kept (the logic's edges stay near a
+    cell's). Fix: each run only as long as its measurement needs, and a command bench
+    runs at most four simulations at once. demod_clk: 0.4 ms runs read over
+    0.1..0.4 ms (15 LO periods); on the sign-off run's 0.75 ms records that window gives
+    the gain within 1e-4 of the 0.25..0.75 ms window's (tt 11.8521 / 11.8523, ss 12.2561 /
+    12.2569, ff 10.8712 / 10.8712 V/V, reset a). leak_clk: the gain runs 1.1 ms read over
+    0.1..1.1 ms (one 1 kHz period; the gains within 0.002 dB of the 0.25..1.25 ms
+    window's), the DC runs 0.25 ms read over 0.15..0.25 ms. The channel's leak offset
+    still drifts there, as the pin mode's did (note 29), and falls in magnitude over the
+    record: on the 0.4 ms records, LOIP's leak -0.396 uV over 0.2..0.4 ms, -0.442 uV over
+    0.15..0.25 ms at tt, so the shorter window reads the rejection about 1 dB lower:
+    53.66 / 52.71 dB at tt, 52.69 / 51.84 at ss, 54.51 / 53.38 at ff; conservative, and
+    the row needs 45 dB. The Gilbert variant's offset, the static offsets and the floor
+    agree to print precision. After: leak_clk at tt 10.6 min of CPU (3.6 min wall),
+    demod_clk 6.0 min (1.7 min wall).
