@@ -677,3 +677,24 @@ the other blocks schematic, unless a figure says otherwise.
     the row needs 45 dB. The Gilbert variant's offset, the static offsets and the floor
     agree to print precision. After: leak_clk at tt 10.6 min of CPU (3.6 min wall),
     demod_clk 6.0 min (1.7 min wall).
+
+46. **Under mismatch the clocked channel leaks more than the pin mode.** `make leak-mc-clk
+    SEED=7` (the leak_clk bench over 10 mismatch samples at tt, extracted core,
+    2026-12-23, docs/records/leak_mc_clk.csv): every sample measured; rejection 32.21 to
+    56.23 dB, mean 42.64 dB, mean - 3 sigma 20.09 dB; the channel's offsets -4.77 to
+    +3.16 uV against the Gilbert variant's 180 to 198 uV. The pin mode's own record
+    (note 30) gives 43.56 to 63.22, mean 52.39, mean - 3 sigma 34.35 dB, offsets -0.79
+    to +0.42 uV: the clocked mode is about 10 dB worse, where the architecture expects
+    its edges to remove most of the pin mode's fall (a switch pair's 1 mV of V_T
+    mismatch moves its switching instant about 16 ns on the 0.2 V sine, 0.2 ns on an
+    80 ns edge). The LO lines are not the cause: in the worst samples each line's own
+    second harmonic is -58 to -68 dBc and each layer's duty within 0.03 % of half, as
+    in the nominal run, and sample 70007 (56.2 dB) and 70008 (35.7 dB) have the same.
+    Sample 70005 (-4.77 uV) run again with one group of cells' mismatch zeroed (the
+    kit's mismatch_factor = 0 on their .subckt lines, in copies of its decks): drivers
+    and levels zeroed -4.82 uV; the drawn core zeroed -0.41 uV (the nominal run's
+    -0.44 uV); all but the core zeroed -0.40 uV. So the core's mismatch turns the
+    clocked LO's leak into DC. Not traced further (which block of the core, and how a
+    square line on INP and a square commutation make DC there); listed in
+    `signoff/pending` (leak_mismatch_clk). The row leak_clk holds the nominal channel at
+    every corner (at least 45 dB).
