@@ -50,30 +50,18 @@ def run():
     t = rec["t"]
     bias = benchio.check_bias(rec, T0, T1, 1 / F_LO)
     gain, vin, vif = benchio.if_gain(rec, T0, T1, must_mix=False)
-    vout = rec["outp"] - rec["outn"]
-    res = max(abs(m.dft(t, vout, f, T0, T1)) for f in (199e3, 201e3)) / vif
     h1 = abs(m.dft(t, rec["loip"], F_LO, T0, T1))
     h2 = abs(m.dft(t, rec["loip"], 2 * F_LO, T0, T1))
     loi, loq = rec["loip"] - rec["loin"], rec["loqp"] - rec["loqn"]
     duties = [duty(t, loi, T0, T1), duty(t, loq, T0, T1)]
     sk = skews(t, loi, loq, T0, T1)
-    benchio.emit("vin_mv", vin * 1e3)
-    benchio.emit("vif_mv", vif * 1e3)
-    benchio.emit("residue_pct", 100 * res)
     benchio.emit("loip_h1_mv", h1 * 1e3)
     benchio.emit("loip_h2_dbc", 20 * math.log10(h2 / h1))
     benchio.emit("duty_loi_pct", 100 * duties[0])
     benchio.emit("duty_loq_pct", 100 * duties[1])
     benchio.emit("skew_ns", max(sk, key=abs) * 1e9)
     benchio.emit("skew_mean_ns", sum(sk) / len(sk) * 1e9)
-    w = (t >= T0) & (t <= T1)
-    for k in ("op", "on", "outp", "outn"):
-        benchio.emit(f"{k}_min_v", rec[k][w].min())
-        benchio.emit(f"{k}_max_v", rec[k][w].max())
-    for k in ("nb", "vgm", "vlob", "vlot", "vcmref", "pg"):
-        benchio.emit(f"{k}_v", bias[k])
-    benchio.emit("gain_db", 20 * math.log10(gain))
-    benchio.emit("idd_ua", bias["idd_ua"])
+    benchio.emit_gain(rec, T0, T1, gain, vin, vif, bias)
 
 
 if __name__ == "__main__":

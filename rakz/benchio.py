@@ -101,6 +101,27 @@ def channel_gain(rec, t0, t1, f_lo, a_lo, source="excitation"):
     return gain, vin, vif, bias
 
 
+def emit_gain(rec, t0, t1, gain, vin, vif, bias):
+    """Print a gain bench's figures from a channel record (benchio.CHANNEL) over
+    [t0, t1]: the carrier at the pins, the IF, the 199/201 kHz residue (% of the
+    IF), the extremes of OP, ON, OUTP and OUTN, the bias levels, then gain_db and
+    idd_ua."""
+    t = rec["t"]
+    vout = rec["outp"] - rec["outn"]
+    res = max(abs(dft(t, vout, f, t0, t1)) for f in (199e3, 201e3)) / vif
+    emit("vin_mv", vin * 1e3)
+    emit("vif_mv", vif * 1e3)
+    emit("residue_pct", 100 * res)
+    w = (t >= t0) & (t <= t1)
+    for k in ("op", "on", "outp", "outn"):
+        emit(f"{k}_min_v", rec[k][w].min())
+        emit(f"{k}_max_v", rec[k][w].max())
+    for k in ("nb", "vgm", "vlob", "vlot", "vcmref", "pg"):
+        emit(f"{k}_v", bias[k])
+    emit("gain_db", 20 * math.log10(gain))
+    emit("idd_ua", bias["idd_ua"])
+
+
 def emit(name, value, digits=6):
     """Print one figure as 'name = number'; raise on NaN or inf."""
     v = float(value)

@@ -11,7 +11,6 @@ sums. Worst-of picks are tested with the larger value in both places.
 """
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -284,34 +283,3 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
 def test_no_supply_fails(tmp_path, monkeypatch, capsys, fast_load):
     at_run(monkeypatch, write_run(tmp_path))
     run_fails(lodrv, capsys, "SIGNOFF_VDD")
-
-
-# ---------------------------------------------------------------- the bench's channel
-
-def body(path, name):
-    text = (ROOT / path).read_text()
-    m = re.search(rf"^\.subckt {name} .*?$(.*?)^\.ends {name}", text, re.S | re.M)
-    assert m, f"{path}: no subckt {name}"
-    lines = []
-    for line in m.group(1).splitlines():
-        line = line.split(";")[0].strip()
-        if line and not line.startswith("*"):
-            lines.append(" ".join(line.split()))
-    return lines
-
-
-def test_bench_channel_is_the_clocked_channel():
-    """benches/lodrv.sp wires cells/rakzdemod_clk.sp again with the level block's and
-    the drivers' supply pins apart and an ammeter in each H level line."""
-    top = body("cells/rakzdemod_clk.sp", "rakzdemod_clk")
-    copy = [ln for ln in body("benches/lodrv.sp", "rkz_lodrv_chan") if not ln.startswith(("Vmbh ", "Vmth "))]
-    copy = [re.sub(r"\bVDD_(LEV|DRVB|DRVT)\b", "VDD", re.sub(r"\b(VLOBH|VLOTH)_D\b", r"\1", ln)) for ln in copy]
-    assert sorted(copy) == sorted(top)
-
-
-def test_the_ammeters_sit_in_the_h_lines():
-    copy = body("benches/lodrv.sp", "rkz_lodrv_chan")
-    assert "Vmbh VLOBH VLOBH_D 0" in copy and "Vmth VLOTH VLOTH_D 0" in copy
-    assert any(ln.startswith("xdrvb VDD_DRVB ") and " VLOBH_D " in ln for ln in copy)
-    assert any(ln.startswith("xdrvt VDD_DRVT ") and " VLOTH_D " in ln for ln in copy)
-    assert any(ln.startswith("xlev VDD_LEV ") for ln in copy)

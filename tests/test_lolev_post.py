@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from benchrec import at_run, load_script, run_fails, write_wrdata
-from rakz import benchio
 from rakz.measure import MeasureError
 
 lolev = load_script("lolev")

@@ -453,14 +453,19 @@ def params_of(tokens):
     return {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in tokens if "=" in t}
 
 
+def check_ports(root, cell, pins):
+    """cells/CELL.sp's port list must be exactly the datasheet's pins, in order."""
+    top = root / "cells" / f"{cell}.sp"
+    head, _ = subckt_lines(top, cell)
+    ports = [t for t in head[2:] if "=" not in t]
+    if ports != list(pins):
+        raise DatasheetError(f"{top}: .subckt {cell} ports {ports} are not the datasheet's "
+                             f"pins {list(pins)}")
+
+
 def pin_facts(root):
     """What the pins' table needs from the cells and the board."""
-    top = root / "cells" / "rakzdemod.sp"
-    head, _ = subckt_lines(top, "rakzdemod")
-    ports = [t for t in head[2:] if "=" not in t]
-    if ports != list(PINS):
-        raise DatasheetError(f"{top}: .subckt rakzdemod ports {ports} are not the datasheet's "
-                             f"pins {list(PINS)}")
+    check_ports(root, "rakzdemod", PINS)
     board = root / "benches" / "board.sp"
     bhead, bbody = subckt_lines(board, "rkz_board")
     bpar = params_of(bhead)
@@ -499,12 +504,7 @@ def pin_facts(root):
 
 def clk_pin_facts(root):
     """What the clocked section needs from its cells, board, logic wrapper and demod bench."""
-    top = root / "cells" / "rakzdemod_clk.sp"
-    head, _ = subckt_lines(top, "rakzdemod_clk")
-    ports = [t for t in head[2:] if "=" not in t]
-    if ports != list(CLK_PINS):
-        raise DatasheetError(f"{top}: .subckt rakzdemod_clk ports {ports} are not the datasheet's "
-                             f"pins {list(CLK_PINS)}")
+    check_ports(root, "rakzdemod_clk", CLK_PINS)
     board = root / "benches" / "board_clk.sp"
     bhead, _ = subckt_lines(board, "rkz_board_clk")
     bpar = params_of(bhead)
@@ -1248,7 +1248,7 @@ def mc_line(rec, fname):
 
 def sec_clocked(s):
     C, pf = s.C, s.clk_pins
-    g, st, dm, lk = s.clk["gain_clk"], s.clk["startup_clk"], s.clk["demod_clk"], s.clk["leak_clk"]
+    g, st, dm = s.clk["gain_clk"], s.clk["startup_clk"], s.clk["demod_clk"]
     src = C.source_of("gain_clk")
     t_clk = 1 / pf["clk_f"]
     L = ["## Clocked mode (rakzdemod_clk)", "",
@@ -1302,8 +1302,8 @@ def sec_clocked(s):
           f"LO drivers' bench (lodrv), run C ({C.source_of('lodrv')}): the four lines at the quad's gates in "
           f"the channel, their levels and the drivers' and levels' currents.", "",
           figure_table(s, "lodrv"), "",
-          f"The levels' regulators (lolev bench, run C, schematic): each loop broken at its OTA's gate, its "
-          f"crossover and phase margin (the row lo_level_pm holds the least).", "",
+          "The levels' regulators (lolev bench, run C, schematic): each loop broken at its OTA's gate, its "
+          "crossover and phase margin (the row lo_level_pm holds the least).", "",
           figure_table(s, "lolev"), "",
           "From the gain_clk bench's 2 ms record (the same transient as the gain row): LOIP's own second "
           "harmonic (the leak's carrier), each layer's duty and the layers' skew (each LOQ edge less the LOI "
