@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
-T0, T1 = 0.5e-3, 2.5e-3      # record: 2 IF periods after 0.5 ms settling
+T0, T1 = 0.1e-3, 1.1e-3      # one IF period after 0.1 ms (design notes, note 47)
 F_LO = 50e3
 RECORD = benchio.CHANNEL + ["cref"]
 

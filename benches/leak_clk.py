@@ -27,17 +27,18 @@ from rakz import benchio, multirun  # noqa: E402
 DECK = ROOT / "benches" / "leak_clk.sp"
 AC_DECK = ROOT / "benches" / "leak_clk_ac.sp"
 GILBERT = {"$ROOT/benches/rkz_lo.sp": "$ROOT/benches/rkz_lo_gilbert.sp"}
-# run: (Gilbert variant, excitation, leak from LOIP, leak from LOQP, stop, step, largest step)
+# run: (Gilbert variant, excitation, leak from LOIP, leak from LOQP, stop, step, largest
+# step, relative tolerance)
 RUNS = {
-    "s_gain":   (False, "50u", 0, 0, "1.1m", "25n", "75n"),
-    "g_gain":   (True, "50u", 0, 0, "1.1m", "25n", "75n"),
-    "s_floor":  (False, 0, 0, 0, "0.25m", "25n", "75n"),
-    "s_floor2": (False, 0, 0, 0, "0.25m", "20n", "60n"),
-    "s_loi":    (False, 0, "0.5p", 0, "0.25m", "25n", "75n"),
-    "s_loq":    (False, 0, 0, "0.5p", "0.25m", "25n", "75n"),
-    "g_floor":  (True, 0, 0, 0, "0.25m", "25n", "75n"),
-    "g_floor2": (True, 0, 0, 0, "0.25m", "20n", "60n"),
-    "g_loi":    (True, 0, "0.5p", 0, "0.25m", "25n", "75n"),
+    "s_gain":   (False, "50u", 0, 0, "1.1m", "25n", "75n", "1e-3"),
+    "g_gain":   (True, "50u", 0, 0, "1.1m", "25n", "75n", "1e-3"),
+    "s_floor":  (False, 0, 0, 0, "0.25m", "25n", "75n", "1e-5"),
+    "s_floor2": (False, 0, 0, 0, "0.25m", "20n", "60n", "1e-5"),
+    "s_loi":    (False, 0, "0.5p", 0, "0.25m", "25n", "75n", "1e-5"),
+    "s_loq":    (False, 0, 0, "0.5p", "0.25m", "25n", "75n", "1e-5"),
+    "g_floor":  (True, 0, 0, 0, "0.25m", "25n", "75n", "1e-5"),
+    "g_floor2": (True, 0, 0, 0, "0.25m", "20n", "60n", "1e-5"),
+    "g_loi":    (True, 0, "0.5p", 0, "0.25m", "25n", "75n", "1e-5"),
 }
 # the windows: the gain runs one 1 kHz period from 0.1 ms, the DC runs 0.15..0.25 ms (5 LO
 # periods of the channel, 10 of the Gilbert variant); the clocked channel has no LO pins
@@ -56,9 +57,9 @@ def leak_measure():
 def run():
     work = benchio.run_dir()
     decks = {name: multirun.deck(DECK, {"exa": exa, "cci": cci, "ccq": ccq, "stop": stop,
-                                        "step": step, "smax": smax},
+                                        "step": step, "smax": smax, "rtol": rtol},
                                  swap=GILBERT if gil else None)
-             for name, (gil, exa, cci, ccq, stop, step, smax) in RUNS.items()}
+             for name, (gil, exa, cci, ccq, stop, step, smax, rtol) in RUNS.items()}
     decks["ac"] = multirun.deck(AC_DECK)
     dirs = multirun.run_all(decks, work)
     # the files leak.py reads, under its names, in the run folder

@@ -72,7 +72,7 @@ def lo_lines(t, start, duty_err=0.0, skew=0.0, q_first=False, skew_fall=None):
 # ---------------------------------------------------------------- gain_clk
 
 def gain_record(folder, g=10.0, duty_err=0.001, skew=30e-9, skew_fall=None):
-    t0, t1 = 0.49e-3, 2.5e-3
+    t0, t1 = 0.09e-3, 1.1e-3
     _, br = lo_lines(np.array([t0, t1]), 0.0, duty_err, skew, skew_fall=skew_fall)
     t = grid_with(t0, t1, 70e-9, br)
     lo, _ = lo_lines(t, 0.0, duty_err, skew, skew_fall=skew_fall)

@@ -1305,7 +1305,7 @@ def sec_clocked(s):
           "The levels' regulators (lolev bench, run C, schematic): each loop broken at its OTA's gate, its "
           "crossover and phase margin (the row lo_level_pm holds the least).", "",
           figure_table(s, "lolev"), "",
-          "From the gain_clk bench's 2 ms record (the same transient as the gain row): LOIP's own second "
+          "From the gain_clk bench's record (the same transient as the gain row, one 1 kHz period): LOIP's own second "
           "harmonic (the leak's carrier), each layer's duty and the layers' skew (each LOQ edge less the LOI "
           "edge a quarter period before it, worst of the record; and its mean).", "",
           figure_table(s, "gain_clk", ["loip_h1_mv", "loip_h2_dbc", "duty_loi_pct", "duty_loq_pct", "skew_ns",

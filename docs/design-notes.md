@@ -698,3 +698,15 @@ the other blocks schematic, unless a figure says otherwise.
     square line on INP and a square commutation make DC there); listed in
     `signoff/pending` (leak_mismatch_clk). The row leak_clk holds the nominal channel at
     every corner (at least 45 dB).
+
+47. **Bench runs over 10 minutes in CI.** The clean-clone `.ci/run` of commit ea58cc1
+    passed (SIGNOFF PASS for all three configurations) in 24 min 25 s of wall time and
+    157 min of CPU, but two clocked benches ran past the 10 minutes a bench run may
+    take there: gain_clk 826 to 850 s a corner (one 2.5 ms transient, while signoff ran
+    every bench of the configuration at once) and leak_clk 721 s at tt. Fix: gain_clk
+    runs 1.1 ms and reads one 1 kHz period from 0.1 ms (the leak bench's gain runs read
+    the same, and gave the same gain within 0.003 dB: 21.287 against the 2 ms record's
+    21.284 dB at tt; now 21.281 dB); the leak bench's two gain runs use the default
+    reltol of 1e-3, as every gain run does, and its DC runs keep 1e-5 (a 0.3 ms gain run
+    took 47.7 s at 1e-5, 23.2 s at 1e-3; the gains moved under 0.001 dB, the rejection
+    from 52.7127 to 52.7131 dB at tt). leak_clk at tt: 6.5 min of CPU (10.6 before).
