@@ -438,6 +438,8 @@ def test_clocked_known_cells(tmp_path):
     assert "| `gain_b_vv` | 11.62 | 12.03 | 10.44 |" in sec
     assert "| `gap_db` | 0.1 | 0.11 | 0.12 |" in sec
     assert "| `pm_deg` | 67.1 | 66.3 | 68.5 |" in sec
+    # a command bench whose cells hold no extraction is a schematic's
+    assert "| lo_level_pm | >= 55 deg | 67.10 | 66.30 | 68.50 | schematic (C) |" in summ
     assert "| `flow.cells` | 34 |" in sec
     assert "- lo_level_dip: pending: 1.52 mV at ss against 1 mV (test case)" in sec
     # the startup deck's own reset instant, not the board's default

@@ -316,9 +316,9 @@ class Run:
             if corner not in self.corners:
                 raise DatasheetError(f"{p}: line {i}: where {r['where']!r} names no corner of "
                                      f"{self.limits_path}")
-            if r["netlist"] not in ("schematic", "layout"):
-                raise DatasheetError(f"{p}: line {i}: netlist {r['netlist']!r} is neither "
-                                     f"schematic nor layout")
+            if r["netlist"] not in ("schematic", "layout", "configured"):
+                raise DatasheetError(f"{p}: line {i}: netlist {r['netlist']!r} is none of "
+                                     f"schematic, layout and configured (a command bench with no corners)")
             if r["netlist"] == "layout" and self.source != "extracted":
                 raise DatasheetError(f"{p}: line {i}: netlist 'layout', but {self.dir / 'netlists'} "
                                      f"holds no extraction")
@@ -388,7 +388,10 @@ class Run:
 
     def source_of(self, bench):
         """How a row's figures were simulated (see the module's docstring)."""
-        if self.source == "extracted":
+        cells = self.benches.get(bench, {}).get("cell")
+        if isinstance(cells, str):
+            cells = [cells]
+        if self.source == "extracted" and (cells is None or set(cells) & set(self.extracted)):
             sim = "extracted core" if self.extracted == ["rkz_core"] else \
                 f"extracted {', '.join(self.extracted)}"
         else:

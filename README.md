@@ -91,7 +91,37 @@ crossings, the model and its long records, open items).
 | noise (stretch) | <= 5 uVrms | 3.90 | 3.89 | 4.04 | extracted core (A) |
 | core_gain (`signoff/core.toml`) | 18 to 22 dB | 20.23 | 20.61 | 19.35 | extracted core (B) |
 
-Figures from sign-off run A (`signoff/rakzdemod.toml`, 2026-12-22) and B (`signoff/core.toml`, 2026-12-22). "extracted core": rkz_core's C-only extraction in the channel, the other blocks schematic. A figure in parentheses is printed by the row's bench at a corner the row does not hold. "not in this run": the row's bench gave no figure in the run (`signoff/pending`). The whole datasheet, with every figure's run: `docs/datasheet.md`.
+The clocked mode, `rakzdemod_clk` (sign-off run C, `signoff/clocked.toml`, 2026-12-23, verdict PASS; its limits are the project's own, not locked; a row not met says so beside its name):
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| rtl_failures | <= 0 count (tt only) | 0.00 | - | - | RTL (Icarus) (C) |
+| flow_setup_slow | >= 0 ns (tt only) | 2497.50 | - | - | routed layout (flow) (C) |
+| flow_hold_slow | >= 0 ns (tt only) | 0.50 | - | - | routed layout (flow) (C) |
+| flow_setup_fast | >= 0 ns (tt only) | 2499.24 | - | - | routed layout (flow) (C) |
+| flow_hold_fast | >= 0 ns (tt only) | 0.17 | - | - | routed layout (flow) (C) |
+| flow_cells | <= 99 count (tt only) | 34.00 | - | - | routed layout (flow) (C) |
+| flow_drc | <= 0 count (tt only) | 0.00 | - | - | routed layout (flow) (C) |
+| flow_lvs | <= 0 count (tt only) | 0.00 | - | - | routed layout (flow) (C) |
+| lo_edge_min | >= 20 ns | 66.78 | 66.05 | 68.18 | extracted core (C) |
+| lo_edge_max | <= 200 ns | 86.00 | 86.23 | 86.40 | extracted core (C) |
+| lo_cross | -5 to 5 mV | -1.14 | 2.17 | -0.81 | extracted core (C) |
+| lo_delay_match | <= 10 ns | 0.53 | 1.05 | 0.32 | extracted core (C) |
+| lo_h2 | <= -56 dBc | -62.60 | -61.01 | -63.57 | extracted core (C) |
+| lo_static | <= 2 uA | 1.00 | 1.01 | 0.98 | extracted core (C) |
+| lo_level_headroom | >= 150 mV | 396.29 | 169.36 | 624.18 | extracted core (C) |
+| lo_level_dip | <= 1 mV | 0.01 | 0.01 | 0.02 | extracted core (C) |
+| lo_level_pm | >= 55 deg | 67.11 | 66.29 | 68.55 | schematic (C) |
+| lo_levels_current | <= 10 uA | 5.56 | 5.46 | 5.63 | extracted core (C) |
+| gain_clk | 18 to 22 dB | 21.28 | 21.56 | 20.54 | extracted core (C) |
+| demod_clk | 7.943 to 12.589 V/V | 11.85 | 12.26 | 10.87 | extracted core (C) |
+| leak_clk | >= 45 dB | 52.71 | 51.84 | 53.38 | extracted core (C) |
+| gap_clk | <= 0.5 dB | 0.00 | 0.00 | 0.00 | extracted core (C) |
+| idd_clk | <= 150 uA (tt only) | 138.83 | (136.39) | (142.13) | extracted core (C) |
+| startup_clk_phases | <= 8 CLK | 2.20 | 2.20 | 2.20 | extracted core (C) |
+| startup_clk_bias | <= 20 us | 5.00 | 12.50 | 5.00 | extracted core (C) |
+
+Figures from sign-off run A (`signoff/rakzdemod.toml`, 2026-12-23) and B (`signoff/core.toml`, 2026-12-23). "extracted core": rkz_core's C-only extraction in the channel, the other blocks schematic. A figure in parentheses is printed by the row's bench at a corner the row does not hold. "not in this run": the row's bench gave no figure in the run (`signoff/pending`). The whole datasheet, with every figure's run: `docs/datasheet.md`.
 
 <!-- end of the generated summary -->
 
@@ -121,6 +151,13 @@ Recorded runs outside CI:
   16.5 +/- 5.9 % (10.8 +/- 7.4 %), the top switch layer 9.0 +/- 3.3 % (1.5 +/- 5.7 %);
   the variance shares add up to 123 %, within the +/-19 % that 30 samples leave
   (design notes, note 21).
+- `make leak-mc-clk SEED=7` (2026-12-23, extracted core, the clocked channel's other
+  blocks schematic): the clocked leak bench over 10 mismatch samples of seed 7 at tt. All
+  10 measured: rejection 32.2 to 56.2 dB, mean 42.6 dB, mean - 3 sigma 20.1 dB (the
+  channel's offsets -4.77 to +3.16 uV against the Gilbert variant's 180 to 198 uV):
+  about 10 dB under the pin mode's, where square LO was expected to do better. The
+  core's mismatch turns the clocked LO's leak into DC (design notes, note 46); an open
+  item in `signoff/pending` (leak_mismatch_clk).
 - `make crossings` (2026-12-22, extracted): each block's shortest bench at nine
   crossings of the specified ranges; every row met there; table in
   `docs/crossings.md`.
@@ -166,16 +203,15 @@ core, then the pin-mode channel):
     make test
 
 Its time: `.ci/run` on a clean clone (`git clone`, empty HOME, 8 cores, nothing else
-running; commit 1901a83, 2026-12-22) took 8 min 9 s of wall time and 41 min of CPU
-time, SIGNOFF PASS for both configurations. Inside it the channel's spec check took
-272 s (52 bench runs, 1,929 s of runs side by side), its planted faults 123 s, the
-core's configuration about 1.5 min. The longest single bench run was compression at
-ss, 171 s (then leak at each corner 127 s, startup at ff 109 s); each run's time is
-the span of its run folder's files. (The run before, on commit b391156 with the same
-benches but for the leak deck's form, took 10 min 20 s: 52 min of CPU, compression at
-ss 221 s.) On a 2-core machine of this speed the same CPU time gives about 20 to 26
-min; on one that runs each simulation three times slower (as the host of an earlier
-CI run did) about 65 to 80 min, under CI's 120.
+running; commit d432b99, 2026-12-23) took 18 min 20 s of wall time and 109 min of CPU
+time, SIGNOFF PASS for all three configurations. Inside it the clocked channel's spec
+check took 485 s and its planted faults 59 s, the core's configuration about 1.5 min,
+the pin-mode channel's spec check 309 s and its faults 122 s. The longest single bench
+run was leak_clk at tt, 346 s (then leak_clk at ss 331 s, demod_clk at ff 324 s); each
+run's time is the span of its run folder's files. (The run before, on commit ea58cc1,
+took 24 min 25 s with gain_clk and leak_clk runs of 12 to 14 min: design notes, note 47.)
+On a 2-core machine of this speed the same CPU time gives about 55 min, over CI's
+30 minutes: CI wants the 8 cores.
 What each bench runs and why it is long enough: design notes, note 28.
 
 Also: `make leak` (both modes' offsets and the ratio), `make mc SEED=7` (offset
