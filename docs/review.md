@@ -2,7 +2,9 @@
 
 The plan's design review found ten faults (R1 to R10), the review of the first
 cut seven more (R11 to R17), the review of the signed channel six (R18 to R23, in
-their own table), and a second reading of the plan one case (S1, at the end). Each row names what in this project answers it and the figure or test
+their own table), the review of the on-chip LO plan four (L1 to L4, with Q5 of the
+review of the later steps, in their own table), and a second reading of the plan one
+case (S1, at the end). Each row names what in this project answers it and the figure or test
 that shows it closed, or says "open" and why. Figures are from ngspice 45 via
 `signoff sim` (December 2026); R1 to R10 from the first cut's schematic, R11 on
 from the channel with the drawn core extracted unless a figure says "schematic".
@@ -38,10 +40,25 @@ names.
 |---|---|---|---|---|
 | R18 | CI fails on a clean clone at signoff's 30-minute run limit (leak 9 x 2.5 ms, compression 8 x 2.5 ms, offset 3 ms a sample) | each run only as long as its measurement needs: leak 2 x 1.25 ms gain runs and 7 x 0.4 ms DC runs with the LO pins started in steady state; compression 5 x 1.25 ms; demod 2 x 0.75 ms; offset 0.4 ms a sample (synchronous gain); model bench's held sweeps at 5 mV in two decks; the gain bench keeps its 2 ms record | old against new at one corner (design notes, note 28): p1db 62.3760 / 62.3761 mV (ss), demod 10.2453 / 10.2455 V/V (tt), offset 30 samples of seed 7 -1.921..+2.000 / -1.920..+1.998 mV (tt), the sign-off's own 30 -1.95..+2.01 / -1.9501..+2.0108 mV, leak gains and Gilbert offset to print precision (tt); the leak rejection 58.60 / 72.76 dB on purpose (note 29: the old figure held the LO pins' start-up residue); run times leak 705 / 149 s, compression 496 / 139 s, offset 78 / 12 s a sample; the whole `.ci/run` time in the README | closed |
 | R19 | the datasheet names its runs by a machine folder | tools/datasheet.py names each run by configuration, signoff version, date and commit | `tests/test_datasheet.py`: a run in a git checkout is named by its commit (and says when tracked files differ), one outside a checkout says "commit not known", and neither page holds the folder's path; no machine path in a tracked file | closed |
-| R20 | the quad departs from the specification without saying so | the README's block table and `signoff/pending` (key `quad_top_layer`, copied into the datasheet) state the nfet_01v8 top layer and why (design notes 2) | the pending row, printed by every sign-off run | open: the lvt top layer with its own replica is not tried yet |
+| R20 | the quad departs from the specification without saying so | the README's block table and `signoff/pending` (key `quad_top_layer`, copied into the datasheet) state the nfet_01v8 top layer and why (design notes 2) | the pending row, printed by every sign-off run | open: the lvt top layer with its own replica is not tried yet; it waits for the step that redraws the blocks, and the clocked mode keeps today's nfet_01v8 top layer with its levels centred 0.1 V under VLOT (L2) |
 | R21 | offset shares that add to 122 % | `tools/offset_shares.py` prints each share with its 1 sigma error and the spread of the shares' sum that chance leaves | 97 +/- 16 %, 16.5 +/- 5.9 %, 9.0 +/- 3.3 %: sum 122.7 %, 1.2 sigma from 100 % (+/-19 %); covariance shares 99.4 % (design notes, note 21); `tests/test_offset_shares.py` checks the formulas against a seeded Monte Carlo | closed |
-| R22 | under mismatch the leak bench refuses a sample | trapezoidal integration in the leak deck (gear's truncation error moved a sample's DC with the step as about h^2); the 1 uV limit kept | `make leak-mc SEED=7`: all 10 samples measured, repeatability at most 0.244 uV (70009: 0.156 against 1.48 uV), mean - 3 sigma 34.35 dB (design notes, note 30) | closed for the measurement; the fall under mismatch is for the clocked LO |
+| R22 | under mismatch the leak bench refuses a sample | trapezoidal integration in the leak deck (gear's truncation error moved a sample's DC with the step as about h^2); the 1 uV limit kept | `make leak-mc SEED=7`: all 10 samples measured, repeatability at most 0.244 uV (70009: 0.156 against 1.48 uV), mean - 3 sigma 34.35 dB (design notes, note 30) | closed for the measurement; the clocked LO did not remove the fall: `make leak-mc-clk SEED=7` (2026-12-23) worst 32.21 dB, mean - 3 sigma 20.09 dB, the cause in the core's mismatch (design notes, note 46); open in `signoff/pending` (leak_mismatch_clk) |
 | R23 | the leak post script keeps its own copy of the board | the deck's .ac of the leaking pin's line to INP - INN at the run's operating point; the post script expects that times the pin's line | `tests/test_leak_post.py`: the deck's .ac block on a stub chip equals the nodal solution for two electrode networks; a changed electrode measures; a missing or garbled .ac value and a missing injection fail (design notes, note 31) | closed |
+
+## Review of the on-chip LO plan
+
+The clocked channel `rakzdemod_clk` and its configuration `signoff/clocked.toml` (limits
+the project's own). Figures from its sign-off run in the clean-clone `.ci/run` of commit
+d432b99 (2026-12-23; the core extracted, the drivers, levels and other blocks
+schematic, the logic in Icarus through d_cosim), unless a figure names another run.
+
+| # | fault in the plan | fix in the project | shown by | state |
+|---|---|---|---|---|
+| L1 | nothing fixed the excitation's phase to the commutation: after a reset the counter may start a CLK earlier or later and a free excitation read +G, 0, -G or 0 | rtl/rkz_lo.sv makes CREF = PH0 XOR PH2 from a flop of its own (high while sgn(LOI)*sgn(LOQ) is -1); the demod_clk bench starts its 100 kHz excitation at a CREF falling edge that a short run found, after each of two RSTN releases one CLK apart, and projects the input step on CREF's fundamental; its post script refuses an excitation that is not on a CREF edge of the run | demod_clk 11.85 / 12.26 / 10.87 V/V at tt / ss / ff, positive (the lower of the two instants; the two agree within 2e-4), the excitation's start 13.004 and 15.510 us (one CLK apart) at every corner; the gain on the gates' commutation beside it, 11.61 / 12.00 / 10.65; `tests/test_clk_post.py`: the projection at 0 and 60 deg in both signs, an excitation off the edge refused; the rtl bench checks CREF against PH0 and PH2 | closed |
+| L2 | the top high level broke the plan's own headroom (VLOT + 0.2 V = 1.538 V at ss) | cells/rkz_lolev.sp: the top levels centred 0.1 V under VLOT (VLOTH = VLOT + 0.1 V, VLOTL = VLOT - 0.3 V), each level a regulator on its replica level with about 29 pF of bypass; the row lo_level_headroom | VLOTH 1.451 V at ss, 169.4 mV under VDD (row at least 150 mV); a level moves 0.01 / 0.01 / 0.02 mV 1 us after an edge (row lo_level_dip, under 1 mV); the regulators' phase margins at least 66.3 deg (lolev, loops broken at an OTA gate) | closed |
+| L3 | a plain switch driver cannot match its edges over corners | cells/rkz_lodrv_b.sp and rkz_lodrv_t.sp: current-starved stages on the levels, rise and fall from one reference through level-shifted matched mirrors, kick capacitors for the quad's common-mode charge (design notes, notes 39 to 42); a top and a bottom variant | lodrv: edges 66.1 to 86.4 ns, crossing -1.14 / +2.17 / -0.81 mV, rise less fall delay at most 1.05 ns, each line's second harmonic at most -61.0 dBc, 1.01 uA static a driver at most; LOIP's own second harmonic in the gain run -63.0 / -61.3 / -63.9 dBc, the layers' skew -9.6 / -10.3 / -9.7 ns; the planted fault lodrv_half_pulldown (the bottom driver's pull-down at half its units) is caught by lo_delay_match | closed |
+| L4 | the added benches would overrun CI | the clocked benches cut to their measurements (design notes, notes 45 and 47); demod_clk and leak_clk each one command bench whose runs share one ngspice process a transient (Icarus runs once in a process), at most four at once | the clean-clone `.ci/run`: 18 min 20 s, 109 min of CPU on 8 cores, the longest bench run 346 s (leak_clk at tt) | closed |
+| Q5 | a larger pin-mode swing carried into the clocked levels breaks L2 again | the clocked drivers' amplitude is 0.2 V on both layers from rkz_lolev's own resistors, whatever the pin mode's top-layer swing | VLOTH - VLOTL 0.4 V by construction; headroom as L2 | closed |
 
 ## Second reading of the plan
 
