@@ -56,8 +56,8 @@ schematic, the logic in Icarus through d_cosim), unless a figure names another r
 |---|---|---|---|---|
 | L1 | nothing fixed the excitation's phase to the commutation: after a reset the counter may start a CLK earlier or later and a free excitation read +G, 0, -G or 0 | rtl/rkz_lo.sv makes CREF = PH0 XOR PH2 from a flop of its own (high while sgn(LOI)*sgn(LOQ) is -1); the demod_clk bench starts its 100 kHz excitation at a CREF falling edge that a short run found, after each of two RSTN releases one CLK apart, and projects the input step on CREF's fundamental; its post script refuses an excitation that is not on a CREF edge of the run | demod_clk 11.85 / 12.26 / 10.87 V/V at tt / ss / ff, positive (the lower of the two instants; the two agree within 2e-4), the excitation's start 13.004 and 15.510 us (one CLK apart) at every corner; the gain on the gates' commutation beside it, 11.61 / 12.00 / 10.65; `tests/test_clk_post.py`: the projection at 0 and 60 deg in both signs, an excitation off the edge refused; the rtl bench checks CREF against PH0 and PH2 | closed |
 | L2 | the top high level broke the plan's own headroom (VLOT + 0.2 V = 1.538 V at ss) | cells/rkz_lolev.sp: the top levels centred 0.1 V under VLOT (VLOTH = VLOT + 0.1 V, VLOTL = VLOT - 0.3 V), each level a regulator on its replica level with about 29 pF of bypass; the row lo_level_headroom | VLOTH 1.451 V at ss, 169.4 mV under VDD (row at least 150 mV); a level moves 0.01 / 0.01 / 0.02 mV 1 us after an edge (row lo_level_dip, under 1 mV); the regulators' phase margins at least 66.3 deg (lolev, loops broken at an OTA gate) | closed |
-| L3 | a plain switch driver cannot match its edges over corners | cells/rkz_lodrv_b.sp and rkz_lodrv_t.sp: current-starved stages on the levels, rise and fall from one reference through level-shifted matched mirrors, kick capacitors for the quad's common-mode charge (design notes, notes 39 to 42); a top and a bottom variant | lodrv: edges 66.1 to 86.4 ns, crossing -1.14 / +2.17 / -0.81 mV, rise less fall delay at most 1.05 ns, each line's second harmonic at most -61.0 dBc, 1.01 uA static a driver at most; LOIP's own second harmonic in the gain run -63.0 / -61.3 / -63.9 dBc, the layers' skew -9.6 / -10.3 / -9.7 ns; the planted fault lodrv_half_pulldown (the bottom driver's pull-down at half its units) is caught by lo_delay_match | closed |
-| L4 | the added benches would overrun CI | the clocked benches cut to their measurements (design notes, notes 45 and 47); demod_clk and leak_clk each one command bench whose runs share one ngspice process a transient (Icarus runs once in a process), at most four at once | the clean-clone `.ci/run`: 18 min 20 s, 109 min of CPU on 8 cores, the longest bench run 346 s (leak_clk at tt) | closed |
+| L3 | a plain switch driver cannot match its edges over corners | cells/rkz_lodrv_b.sp and rkz_lodrv_t.sp: current-starved stages on the levels, rise and fall from one reference through level-shifted matched mirrors, kick capacitors for the quad's common-mode charge (design notes, notes 39 to 42); a top and a bottom variant | lodrv: edges 66.0 to 86.4 ns, crossing -1.14 / +2.17 / -0.81 mV, rise less fall delay at most 1.05 ns, each line's second harmonic at most -61.0 dBc, 1.01 uA static a driver at most; LOIP's own second harmonic in the gain run -63.0 / -61.3 / -63.9 dBc, the layers' skew -9.6 / -10.3 / -9.7 ns; the planted fault lodrv_half_pulldown (the bottom driver's pull-down at half its units) is caught by lo_delay_match | closed |
+| L4 | the added benches would overrun CI | the clocked benches cut to their measurements (design notes, notes 45 and 47); demod_clk and leak_clk each a command bench that makes one ngspice process a transient (Icarus runs once in a process), at most four at once | the clean-clone `.ci/run`: 18 min 20 s, 109 min of CPU on 8 cores, the longest bench run 346 s (leak_clk at tt) | closed |
 | Q5 | a larger pin-mode swing carried into the clocked levels breaks L2 again | the clocked drivers' amplitude is 0.2 V on both layers from rkz_lolev's own resistors, whatever the pin mode's top-layer swing | VLOTH - VLOTL 0.4 V by construction; headroom as L2 | closed |
 
 ## Second reading of the plan
