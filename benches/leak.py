@@ -25,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from rakz import benchio, measure as m  # noqa: E402
 
-# the windows of benches/leak.sp's runs; benches/leak_clk.py sets its own before run()
+# the windows of benches/leak.sp's runs (benches/leak_clk.py passes its own to run())
 T0, T1 = 0.25e-3, 1.25e-3              # gain runs: one 1 kHz period
 D0, D1 = 0.2e-3, 0.4e-3                # DC runs: whole LO periods after the start
 A_LO = 0.2
@@ -48,10 +48,10 @@ def injection_per_volt(run):
     return h
 
 
-def load(run):
+def load(run, gain_window=(T0, T1), dc_window=(D0, D1)):
     rec = m.load_wrdata(benchio.run_dir() / f"leak_{run}.dat", benchio.CHANNEL)
     f_lo = 50e3 if run.startswith("s_") else 100e3
-    t0, t1 = (T0, T1) if run.endswith("gain") else (D0, D1)
+    t0, t1 = gain_window if run.endswith("gain") else dc_window
     benchio.check_bias(rec, t0, t1, 1 / f_lo)
     m.lo_mean_ok(rec["t"], rec["loip"], rec["loin"], A_LO, t0, t1)
     if run.startswith("s_"):
@@ -61,7 +61,7 @@ def load(run):
     return rec
 
 
-def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec):
+def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec, dc_window=(D0, D1)):
     """Prove one leak run's injection at INP and at the output; return |V_inj|,
     the value expected (the LO pin's line in this run times the deck's .ac
     transfer to INP - INN), and the output lines.
@@ -73,17 +73,18 @@ def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec):
     injection and above ten times the bench's repeatability at that frequency (the
     no-leak run less the same run at another time step)."""
     t, f = rec["t"], rec["f_lo"]
+    d0, d1 = dc_window
     tf = floor_rec["t"]
-    v_lo = abs(m.dft(t, rec[lo_pin], f, D0, D1))
-    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, D0, D1)
-                - m.dft(tf, floor_rec["inp"] - floor_rec["inn"], f, D0, D1))
+    v_lo = abs(m.dft(t, rec[lo_pin], f, d0, d1))
+    v_inj = abs(m.dft(t, rec["inp"] - rec["inn"], f, d0, d1)
+                - m.dft(tf, floor_rec["inp"] - floor_rec["inn"], f, d0, d1))
     v_exp = v_lo * injection_per_volt(run)
     m.injection_ok(v_inj, v_exp)
     out = []
     for fl in lines:
-        base = m.dft(tf, floor_rec["outp"] - floor_rec["outn"], fl, D0, D1)
-        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, D0, D1) - base)
-        a0 = abs(base - m.dft(floor2_rec["t"], floor2_rec["outp"] - floor2_rec["outn"], fl, D0, D1))
+        base = m.dft(tf, floor_rec["outp"] - floor_rec["outn"], fl, d0, d1)
+        a = abs(m.dft(t, rec["outp"] - rec["outn"], fl, d0, d1) - base)
+        a0 = abs(base - m.dft(floor2_rec["t"], floor2_rec["outp"] - floor2_rec["outn"], fl, d0, d1))
         if not (a > 0.02 * g * v_inj and a > 10 * a0):
             raise m.MeasureError(f"leak from {lo_pin}: the {fl / 1e3:g} kHz line at the output "
                                  f"({a:.3g} V over the no-leak run, whose repeatability there is "
@@ -92,12 +93,13 @@ def injection(run, rec, lo_pin, lines, g, floor_rec, floor2_rec):
     return v_inj, v_exp, out
 
 
-def run(gilbert_lines=(200e3,)):
+def run(gilbert_lines=(200e3,), gain_window=(T0, T1), dc_window=(D0, D1)):
     """The bench; gilbert_lines: the output lines that prove the Gilbert variant's
-    injection (its DC against the floor proves it where there are none)."""
-    r = {k: load(k) for k in RUNS}
-    g_s, g_g = (benchio.if_gain(r[k], T0, T1, run=k)[0] for k in ("s_gain", "g_gain"))
-    held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], D0, D1, 1e-5)
+    injection (its DC against the floor proves it where there are none); the gain
+    and DC runs' windows (s)."""
+    r = {k: load(k, gain_window, dc_window) for k in RUNS}
+    g_s, g_g = (benchio.if_gain(r[k], *gain_window, run=k)[0] for k in ("s_gain", "g_gain"))
+    held = m.mean_over(r["g_loi"]["t"], r["g_loi"]["loqp"] - r["g_loi"]["loqn"], *dc_window, 1e-5)
     benchio.emit("held_diff_v", held)
     if held < 0.35:
         raise m.MeasureError(f"Gilbert variant: held LOQ pair only {held:.3g} V apart (R1)")
@@ -117,7 +119,8 @@ def run(gilbert_lines=(200e3,)):
 
     shm = []
     for run, pin in (("s_loi", "loip"), ("s_loq", "loqp")):
-        v_inj, v_exp, lines = injection(run, r[run], pin, (50e3, 150e3), g_s, r["s_floor"], r["s_floor2"])
+        v_inj, v_exp, lines = injection(run, r[run], pin, (50e3, 150e3), g_s, r["s_floor"], r["s_floor2"],
+                                        dc_window)
         off = (r[run]["dc"] - r["s_floor"]["dc"]) / g_s
         benchio.emit(f"inj_{pin}_uv", v_inj * 1e6)
         benchio.emit(f"inj_{pin}_expected_uv", v_exp * 1e6)
@@ -125,7 +128,8 @@ def run(gilbert_lines=(200e3,)):
         benchio.emit(f"line150_{pin}_uv", lines[1] * 1e6)
         benchio.emit(f"offset_{pin}_uv", off * 1e6)
         shm.append(off)
-    v_inj, v_exp, lines = injection("g_loi", r["g_loi"], "loip", gilbert_lines, g_g, r["g_floor"], r["g_floor2"])
+    v_inj, v_exp, lines = injection("g_loi", r["g_loi"], "loip", gilbert_lines, g_g, r["g_floor"],
+                                    r["g_floor2"], dc_window)
     v_gil = (r["g_loi"]["dc"] - r["g_floor"]["dc"]) / g_g
     benchio.emit("inj_gilbert_uv", v_inj * 1e6)
     benchio.emit("inj_gilbert_expected_uv", v_exp * 1e6)

@@ -73,9 +73,7 @@ def run():
         os.link(dirs["ac"] / f, dst)
     # the Gilbert variant's square LO and the square leak it carries are in phase:
     # their product has no 200 kHz line, and its DC against the floor proves it
-    leak = leak_measure()
-    (leak.T0, leak.T1), (leak.D0, leak.D1) = GAIN_WINDOW, DC_WINDOW
-    gains = leak.run(gilbert_lines=())
+    gains = leak_measure().run(gilbert_lines=(), gain_window=GAIN_WINDOW, dc_window=DC_WINDOW)
     benchio.emit("gap_db", gains["gilbert"] - gains["channel"])
 
 

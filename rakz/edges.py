@@ -151,18 +151,25 @@ def harmonic_dbc(t, y, f, n, t0, t1):
     return 20 * math.log10(an / a1)
 
 
+def _edge_args(t, y, t_edges, name, span, before):
+    """The checked record, edge times and the two positive spans (s) of level_moves
+    and level_dips."""
+    t, y = _record(t, y)
+    span, before = _num(span, name), _num(before, "before")
+    if span <= 0 or before <= 0:
+        raise MeasureError(f"{name} {span} and before {before} must be > 0")
+    te = np.atleast_1d(np.asarray(t_edges, dtype=float))
+    if te.size == 0 or not np.all(np.isfinite(te)):
+        raise MeasureError("no edge times, or a NaN among them")
+    return t, y, te, span, before
+
+
 def level_moves(t, y, t_edges, after, before):
     """How far a level y has moved `after` (s) past each edge time, against its
     value `before` (s) ahead of the edge: y(te + after) - y(te - before), one
     value a edge. Raises MeasureError on a bad record, no edges, after or before
     <= 0, or an edge whose span is not inside the record."""
-    t, y = _record(t, y)
-    after, before = _num(after, "after"), _num(before, "before")
-    if after <= 0 or before <= 0:
-        raise MeasureError(f"after {after} and before {before} must be > 0")
-    te = np.atleast_1d(np.asarray(t_edges, dtype=float))
-    if te.size == 0 or not np.all(np.isfinite(te)):
-        raise MeasureError("no edge times, or a NaN among them")
+    t, y, te, after, before = _edge_args(t, y, t_edges, "after", after, before)
     return np.array([value_at(t, y, x + after) - value_at(t, y, x - before) for x in te])
 
 
@@ -170,13 +177,7 @@ def level_dips(t, y, t_edges, span, before):
     """The largest excursion of a level y over [te, te + span] after each edge
     time te, against y(te - before): the signed deviation of largest magnitude,
     one value a edge. Raises MeasureError as level_moves does."""
-    t, y = _record(t, y)
-    span, before = _num(span, "span"), _num(before, "before")
-    if span <= 0 or before <= 0:
-        raise MeasureError(f"span {span} and before {before} must be > 0")
-    te = np.atleast_1d(np.asarray(t_edges, dtype=float))
-    if te.size == 0 or not np.all(np.isfinite(te)):
-        raise MeasureError("no edge times, or a NaN among them")
+    t, y, te, span, before = _edge_args(t, y, t_edges, "span", span, before)
     out = []
     for x in te:
         ref = value_at(t, y, x - before)
