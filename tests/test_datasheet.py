@@ -120,6 +120,24 @@ def test_mismatch_worst_in_either_order(tmp_path, order):
     assert "rejection 40.0 to 60.0 dB, mean 50.0 dB, mean - 3 sigma 20.0 dB" in page
 
 
+def test_noise_referral_against_gain_row(tmp_path):
+    page, _, _ = ok(tmp_path, run_case(tmp_path))
+    # frozen gain 21.3 dB at every corner less the gain row's 20.11 / 20.52 / 19.43 dB
+    assert ("That gain assumes hard switching and stands 1.19 / 0.78 / 1.87 dB above the conversion gain "
+            "of the gain row at tt / ss / ff (run A), so the estimate errs low.") in page
+
+
+def test_noise_referral_below_gain_row(tmp_path):
+    so = run_case(tmp_path)
+    spec = so / "rakzdemod" / "spec" / "noise"
+    edit(spec / "tt" / "post.log", "g_conv_db = 21.3", "g_conv_db = 21.5")
+    edit(spec / "ss" / "post.log", "g_conv_db = 21.3", "g_conv_db = 20.0")
+    page, _, _ = ok(tmp_path, so)
+    assert ("less the conversion gain of the gain row is +1.39 / -0.52 / +1.87 dB at tt / ss / ff (run A): "
+            "the estimate errs low where that is positive, high where it is negative.") in page
+    assert "so the estimate errs low." not in page
+
+
 # ---------------------------------------------------------------- source marking
 
 def test_source_schematic_when_nothing_extracted(tmp_path):

@@ -1132,6 +1132,16 @@ def sec_noise(s):
                 "folded RF-side (uVrms)", "conversion gain used (dB)"],
                [[c, f2(n[c]['vn_uvrms']), f2(n[c]['vn_baseband_uvrms']), f2(n[c]['vn_switch_uvrms']),
                  f2(n[c]['vn_folded_uvrms']), f2(n[c]['g_conv_db'])] for c in s.cs]), ""]
+    over = {c: n[c]["g_conv_db"] - s.gain[c]["gain_db"] for c in s.cs}
+    L.append("The total is referred to the input by the frozen states' gain in the last column. That gain "
+             "assumes hard switching and "
+             + (f"stands {s.per_corner(lambda c: f2(over[c]))} dB above the conversion gain of the gain row "
+                f"at {' / '.join(s.cs)} (run A), so the estimate errs low."
+                if all(v > 0 for v in over.values()) else
+                f"less the conversion gain of the gain row is {s.per_corner(lambda c: f2(over[c], True))} dB "
+                f"at {' / '.join(s.cs)} (run A): the estimate errs low where that is positive, high where "
+                f"it is negative."))
+    L.append("")
     for c in s.cs:
         tops = re.findall(r"^# top\d+: (.*)$", read_text(s.A.bench_log("noise", c)), re.M)
         if tops:

@@ -8,9 +8,10 @@ layers run on 0 deg and 90 deg LO at 50 kHz. Together they commutate the signal
 at 100 kHz, but LO that leaks onto an electrode line mixes to 50 and 150 kHz
 instead of to DC, where a fundamental-LO Gilbert demodulator turns it into an
 offset that reads as tissue resistance. On the same bench this channel's
-self-mixing offset is about 58 dB below that of its Gilbert variant. It runs
-from one 1.62 to 1.98 V supply at -10 to 70 C, draws about 131 uA and converts
-the carrier to baseband with 20 dB of gain.
+self-mixing offset is 43.6 dB below that of its Gilbert variant in the worst of
+ten mismatch samples at tt (mean 52.4 dB), and 72.1 to 72.8 dB below it at the
+three corners without mismatch. It runs from one 1.62 to 1.98 V supply at -10 to
+70 C, draws about 131 uA and converts the carrier to baseband with 20 dB of gain.
 
 Every analog block is transistors. The core (transconductor, switch quad, loads
 and bleeds) is drawn in Magic from the kit's device generators, passes DRC and
@@ -132,8 +133,11 @@ stands 0.88 / 0.81 / 0.98 dB above the channel's at tt / ss / ff: inside the lea
 check, not inside the design review's 0.8 dB margin target (`signoff/pending`,
 `docs/design-notes.md` note 15). The noise figure is an estimate from frozen-LO
 `.noise` runs (ngspice has no periodic noise analysis), stated as such by its
-bench. The start-up row carries the bias-level buffers' stability: the startup
-bench fails below 55 deg (the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg at tt, 82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff).
+bench. The total is referred to the input by the frozen states' gain (the last
+column of the datasheet's noise table). That gain assumes hard switching and
+stands about 1 dB above the conversion gain of the gain row (1.06 / 0.96 / 1.21 dB
+at tt / ss / ff, run A), so the estimate errs low. The start-up row carries the
+bias-level buffers' stability: the startup bench fails below 55 deg (the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg at tt, 82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff).
 
 Recorded runs outside CI:
 - `make leak-mc SEED=7` (2026-12-22, extracted): the leak bench over 10 mismatch
