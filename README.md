@@ -136,8 +136,10 @@ check, not inside the design review's 0.8 dB margin target (`signoff/pending`,
 bench. The total is referred to the input by the frozen states' gain (the last
 column of the datasheet's noise table). That gain assumes hard switching and
 stands about 1 dB above the conversion gain of the gain row (each corner's
-difference beside that table), so the estimate errs low. The start-up row carries the
-bias-level buffers' stability: the startup bench fails below 55 deg (the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg at tt, 82.2 / 82.2 / 82.6 at ss, 68.8 / 69.0 / 68.4 at ff).
+difference beside that table), so the estimate errs low. The start-up row
+carries the bias-level buffers' stability: the startup bench fails below 55 deg
+(the VGM / VLOB / VLOT buffers 75.0 / 75.0 / 75.1 deg at tt, 82.2 / 82.2 / 82.6
+at ss, 68.8 / 69.0 / 68.4 at ff).
 
 Recorded runs outside CI:
 - `make leak-mc SEED=7` (2026-12-22, extracted): the leak bench over 10 mismatch
